@@ -4,10 +4,11 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias opamp_in opamp_out gain_network diff_network trim_dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TYPICAL := tt_027C_1v80
+BENCHES := function noise offset gain ac cmrr supply loop startup trim
 
-.PHONY: all netlists flicker test sim check pending clean
+.PHONY: all netlists flicker test sim signoff check pending clean
 
 all: netlists flicker
 
@@ -18,6 +19,27 @@ build/xschem/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) -N $(@F) $<
 	@test -s $@
+
+# flicker coefficients and device sizing at 125 C
+flicker:
+	$(PYTHON) -m flicker all --out build/flicker
+
+# unit tests of the product code
+test:
+	$(PYTHON) -m unittest discover -s tests -v
+
+# whole amplifier at the typical corner, no mismatch
+sim: netlists
+	signoff sim signoff/sicflicker.toml $(BENCHES) --corner $(TYPICAL) --samples 0
+
+# every configuration, whole
+signoff: netlists
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+pending:
+	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'
+
+check: netlists flicker test signoff pending
 
 clean:
 	rm -rf build
