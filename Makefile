@@ -7,8 +7,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_027C_1v80
 BENCHES := function noise offset gain ac cmrr supply loop startup trim
+BLOCK_BENCHES := $(basename $(notdir $(wildcard bench/block/*.sp)))
+CORNER ?= $(TYPICAL)
 
-.PHONY: all netlists flicker test sim signoff check pending clean
+.PHONY: all netlists flicker test sim blocks headroom signoff check pending clean
 
 all: netlists flicker
 
@@ -31,6 +33,14 @@ test:
 # whole amplifier at the typical corner, no mismatch
 sim: netlists
 	signoff sim signoff/sicflicker.toml $(BENCHES) --corner $(TYPICAL) --samples 0
+
+# each leaf cell alone on its block benches, at one corner (make blocks CORNER=ss_n40C_1v70)
+blocks: netlists
+	signoff sim bench/block/blocks.toml $(BLOCK_BENCHES) --corner $(CORNER) --schematic --out build/blocks
+
+# headroom window at the two crossings of the architecture (its corners carry the vcm ends)
+headroom: netlists
+	signoff sim signoff/sicflicker.toml headroom --corner ss_n40C_1v70,ff_125C_1v90 --samples 0 --out build/headroom
 
 # every configuration, whole
 signoff: netlists

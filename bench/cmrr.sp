@@ -6,23 +6,50 @@ Xdut vdd 0 inp inn ref out trim0 trim1 trim2 trim3 trim4 trim5 ina
 set num_threads=1
 .include trim_search.ctl
 
-* output at both ends of the common mode
-alter vexc dc = 0.8
-op
-let out_low = v(out)-v(ref)
-set low = $curplot
-alter vexc dc = 1.3
-op
-let out_high = v(out)-v(ref)
-set high = $curplot
+* trimmed, then at code 32 for comparison
+foreach pass 1 2
+  if $pass eq 2
+    alter vtrim0 dc = 0
+    alter vtrim1 dc = 0
+    alter vtrim2 dc = 0
+    alter vtrim3 dc = 0
+    alter vtrim4 dc = 0
+    alter vtrim5 dc = $&supply
+  end
 
-* differential gain at the upper end
-alter vsp dc = 0.5m
-alter vsn dc = -0.5m
-op
-let gain = (v(out)-v(ref)-{$high}.out_high)/1m
-let shift = abs({$high}.out_high-{$low}.out_low)
-let cmrr_db = db(gain*0.25/shift)
-let code = const.trim_code
-print code gain cmrr_db
+  * output at both ends of the common mode
+  alter vexc dc = 0.8
+  op
+  let out_low = v(out)-v(ref)
+  set low = $curplot
+  alter vexc dc = 1.3
+  op
+  let out_high = v(out)-v(ref)
+  set high = $curplot
+
+  * differential gain at the upper end
+  alter vsp dc = 0.5m
+  alter vsn dc = -0.5m
+  op
+  let gain = (v(out)-v(ref)-{$high}.out_high)/1m
+  let shift = abs({$high}.out_high-{$low}.out_low)
+  let cmrr = db(gain*0.25/shift)
+  let shift_in_uv = 1e6*({$high}.out_high-{$low}.out_low)/gain
+  alter vsp dc = 0
+  alter vsn dc = 0
+  set pass$pass = $curplot
+end
+
+setplot const
+let code = trim_code
+let gain = {$pass1}.gain
+let cmrr_db = {$pass1}.cmrr
+let cmrr_code32_db = {$pass2}.cmrr
+
+* input-referred output shift over the common-mode span, trimmed and at code 32; their
+* difference is the trim term: the correction's own change with the common mode
+let shift_uv = {$pass1}.shift_in_uv
+let shift_code32_uv = {$pass2}.shift_in_uv
+let trim_term_uv = shift_uv - shift_code32_uv
+print code gain cmrr_db cmrr_code32_db shift_uv shift_code32_uv trim_term_uv
 .endc

@@ -2,13 +2,14 @@
 .include fixture.spice
 
 * ina assembled from its cells, with a probe at each amplifier output
-XA1 vdd 0 inp fb1 a1 ib_a1 trimp trimn opamp_in
-XA2 vdd 0 inn fb2 a2 ib_a2 a2_trimp a2_trimn opamp_in
+XA1 vdd 0 inp fb1 a1 ib_a1 trimp1 trimn1 opamp_in
+XA2 vdd 0 inn fb2 a2 ib_a2 trimp2 trimn2 opamp_in
 XGAIN out1 fb1 fb2 out2 0 gain_network
 XDIFF out1 out2 neg pos out ref 0 diff_network
 XA3 vdd 0 pos neg a3 ib_a3 opamp_out
-XBIAS vdd 0 ib_a1 ib_a2 ib_a3 ib_trim bias
-XTRIM vdd 0 ref ib_trim trim0 trim1 trim2 trim3 trim4 trim5 trimp trimn trim_dac
+XBIAS vdd 0 ib_a1 ib_a2 ib_a3 ib_trim1 ib_trim2 bias
+XTRIM1 vdd 0 ref inp ib_trim1 trim0 trim1 trim2 trim3 trim4 trim5 trimp1 trimn1 trim_dac
+XTRIM2 vdd 0 ref inn ib_trim2 0 0 0 0 0 vdd trimp2 trimn2 trim_dac
 
 * probes: a series voltage and a shunt current into the load side
 Vprobe1 out1 a1 DC 0 AC 0

@@ -13,6 +13,9 @@ run
 let core = v(xdut.xbias.vr)
 let final = core[length(core)-1]
 let outside = abs(core/final-1) gt 0.01
-let settle_us = (vecmax(time*outside)-10u)*1e6
-print final settle_us
+* a core that is already within 1 % when the ramp ends has settled at 0 us
+let late = vecmax(time*outside)-10u
+let settle_us = 1e6*(late+abs(late))/2
+let settle_from_start_us = 1e6*vecmax(time*outside)
+print final settle_us settle_from_start_us
 .endc

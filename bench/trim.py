@@ -10,6 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|failed!?$", re.I)
+# ngspice's own warnings and notes on the way to an operating point ("Warning: Dynamic
+# gmin stepping failed") are not errors: a point that is not found aborts the run.
+ADVISORY = re.compile(r"^\s*(warning|note)\b", re.I)
 WANTED = ("code", "gain", "vos_uv", "vos_cold_uv", "vos_hot_uv")
 
 # residual with the 27 C code held, at both ends of the temperature range
@@ -68,7 +71,7 @@ def figures(log):
     if not log.strip():
         raise TrimError("ngspice printed nothing")
     for line in log.splitlines():
-        if ERROR.search(line):
+        if ERROR.search(line) and not ADVISORY.match(line):
             raise TrimError(f"ngspice: {line.strip()}")
     found = {}
     for line in log.splitlines():

@@ -5,13 +5,14 @@ K {}
 V {}
 S {}
 E {}
-T {bias: beta multiplier, latch start-up and four 5 uA sinks} 0 -500 0 0 0.4 0.4 {}
+T {bias: beta multiplier, latch start-up and five 5 uA sinks} 0 -500 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=IB_A1}
 C {iopin.sym} -400 -340 0 0 {name=p4 lab=IB_A2}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=IB_A3}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=IB_TRIM}
+C {iopin.sym} -400 -280 0 0 {name=p7 lab=IB_TRIM2}
 T {core mirror, W=16 keeps PG near 0.4 V or more at ss, -40 C, 1.7 V} 0 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M3
 W=16
@@ -252,6 +253,24 @@ C {lab_pin.sym} 1620 170 0 0 {name=l49 lab=IB_TRIM}
 C {lab_pin.sym} 1580 200 0 0 {name=l50 lab=NG}
 C {lab_pin.sym} 1620 230 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 1620 200 0 0 {name=l52 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MO5
+W=20
+L=8
+nf=1
+mult=1
+ad=5.8
+pd=40.58
+as=5.8
+ps=40.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 170 0 0 {name=l88 lab=IB_TRIM2}
+C {lab_pin.sym} 1780 200 0 0 {name=l89 lab=NG}
+C {lab_pin.sym} 1820 230 0 0 {name=l90 lab=VSS}
+C {lab_pin.sym} 1820 200 0 0 {name=l91 lab=VSS}
 T {R1, 13.2 kohm sets 5 uA at 27 C; W=2 like the gain units} 0 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 500 0 0 {name=R1
 W=2
@@ -363,3 +382,6 @@ C {lab_pin.sym} 800 830 0 0 {name=l81 lab=VSS}
 C {capa.sym} 1000 800 0 0 {name=Cw_ib_trim value=50f m=1}
 C {lab_pin.sym} 1000 770 0 0 {name=l82 lab=IB_TRIM}
 C {lab_pin.sym} 1000 830 0 0 {name=l83 lab=VSS}
+C {capa.sym} 1200 800 0 0 {name=Cw_ib_trim2 value=50f m=1}
+C {lab_pin.sym} 1200 770 0 0 {name=l92 lab=IB_TRIM2}
+C {lab_pin.sym} 1200 830 0 0 {name=l93 lab=VSS}

@@ -63,26 +63,26 @@ C {lab_pin.sym} 2820 30 0 0 {name=l29 lab=VCN}
 C {lab_pin.sym} 2780 0 0 0 {name=l30 lab=IBIAS}
 C {lab_pin.sym} 2820 -30 0 0 {name=l31 lab=XCB}
 C {lab_pin.sym} 2820 0 0 0 {name=l32 lab=VDD}
-T {input pair, W L 2835 um2 for 0.29 mV offset sigma, L=7 for first-stage gain} -60 410 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=M1 W=405 L=7 nf=9 mult=1 ad=65.25 as=65.25 pd=452.9 ps=452.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {input pair from the flicker sizing: W L 2850 um2 for 0.29 mV offset sigma, L=6 the shortest with gm/gds 296 at ff} -60 410 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=M1 W=475 L=6 nf=10 mult=1 ad=68.875 as=82.65 pd=477.9 ps=573.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 530 0 0 {name=l33 lab=TRIMP}
 C {lab_pin.sym} -20 500 0 0 {name=l34 lab=INP}
 C {lab_pin.sym} 20 470 0 0 {name=l35 lab=TAIL}
 C {lab_pin.sym} 20 500 0 0 {name=l36 lab=VDD}
 T {matched to M1} 340 410 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 500 0 0 {name=M2 W=405 L=7 nf=9 mult=1 ad=65.25 as=65.25 pd=452.9 ps=452.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 500 0 0 {name=M2 W=475 L=6 nf=10 mult=1 ad=68.875 as=82.65 pd=477.9 ps=573.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 530 0 0 {name=l37 lab=TRIMN}
 C {lab_pin.sym} 380 500 0 0 {name=l38 lab=INN}
 C {lab_pin.sym} 420 470 0 0 {name=l39 lab=TAIL}
 C {lab_pin.sym} 420 500 0 0 {name=l40 lab=VDD}
-T {mirror load, short for a mirror pole near 10 MHz, R3 and R4 cut its flicker noise} -60 910 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=M3 W=200 L=2 nf=4 mult=1 ad=29 as=43.5 pd=201.16 ps=301.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {mirror load from the flicker sizing: W L 750 um2 for its 0.15 mV offset share, L=2 for the highest mirror pole} -60 910 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=M3 W=375 L=2 nf=8 mult=1 ad=54.375 as=67.96875 pd=377.32 ps=471.65 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l41 lab=D3}
 C {lab_pin.sym} -20 1000 0 0 {name=l42 lab=TRIMN}
 C {lab_pin.sym} 20 1030 0 0 {name=l43 lab=S3}
 C {lab_pin.sym} 20 1000 0 0 {name=l44 lab=VSS}
 T {matched to M3} 340 910 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1000 0 0 {name=M4 W=200 L=2 nf=4 mult=1 ad=29 as=43.5 pd=201.16 ps=301.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1000 0 0 {name=M4 W=375 L=2 nf=8 mult=1 ad=54.375 as=67.96875 pd=377.32 ps=471.65 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 970 0 0 {name=l45 lab=D4}
 C {lab_pin.sym} 380 1000 0 0 {name=l46 lab=TRIMN}
 C {lab_pin.sym} 420 1030 0 0 {name=l47 lab=S4}
@@ -111,13 +111,13 @@ C {lab_pin.sym} 2020 970 0 0 {name=l61 lab=OUT}
 C {lab_pin.sym} 1980 1000 0 0 {name=l62 lab=TRIMP}
 C {lab_pin.sym} 2020 1030 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 2020 1000 0 0 {name=l64 lab=VSS}
-T {8 kohm degeneration, W=6 for matching} -60 1410 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=R3 W=6 L=146 model=res_high_po spiceprefix=X mult=1}
+T {4.9 kohm from the flicker sizing: the largest drop that leaves M4 and M4C room at ff, W=6 for matching} -60 1410 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=R3 W=6 L=90 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1470 0 0 {name=l65 lab=S3}
 C {lab_pin.sym} 0 1530 0 0 {name=l66 lab=VSS}
 C {lab_pin.sym} -20 1500 0 0 {name=l67 lab=VSS}
 T {matched to R3} 340 1410 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1500 0 0 {name=R4 W=6 L=146 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 1500 0 0 {name=R4 W=6 L=90 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1470 0 0 {name=l68 lab=S4}
 C {lab_pin.sym} 400 1530 0 0 {name=l69 lab=VSS}
 C {lab_pin.sym} 380 1500 0 0 {name=l70 lab=VSS}
@@ -135,7 +135,7 @@ C {sky130_fd_pr/res_high_po.sym} 1600 1500 0 0 {name=RZ W=2 L=17.2 model=res_hig
 C {lab_pin.sym} 1600 1470 0 0 {name=l77 lab=TRIMP}
 C {lab_pin.sym} 1600 1530 0 0 {name=l78 lab=CZ}
 C {lab_pin.sym} 1580 1500 0 0 {name=l79 lab=VSS}
-T {seven units, 115 kohm: M3, M4 drains near 0.28 V} -60 1910 0 0 0.15 0.15 {}
+T {five units, 82 kohm: M4 and M4C each keep 0.13 V or more at ff, 125 C} -60 1910 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 0 2000 0 0 {name=RCB1 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1970 0 0 {name=l80 lab=SCB}
 C {lab_pin.sym} 0 2030 0 0 {name=l81 lab=RB1}
@@ -154,16 +154,8 @@ C {lab_pin.sym} 1200 2030 0 0 {name=l90 lab=RB4}
 C {lab_pin.sym} 1180 2000 0 0 {name=l91 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1600 2000 0 0 {name=RCB5 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 1970 0 0 {name=l92 lab=RB4}
-C {lab_pin.sym} 1600 2030 0 0 {name=l93 lab=RB5}
+C {lab_pin.sym} 1600 2030 0 0 {name=l93 lab=VSS}
 C {lab_pin.sym} 1580 2000 0 0 {name=l94 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2000 2000 0 0 {name=RCB6 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 1970 0 0 {name=l127 lab=RB5}
-C {lab_pin.sym} 2000 2030 0 0 {name=l128 lab=RB6}
-C {lab_pin.sym} 1980 2000 0 0 {name=l129 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2400 2000 0 0 {name=RCB7 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2400 1970 0 0 {name=l130 lab=RB6}
-C {lab_pin.sym} 2400 2030 0 0 {name=l131 lab=VSS}
-C {lab_pin.sym} 2380 2000 0 0 {name=l132 lab=VSS}
 T {Miller capacitor, 10 units, about 18 pF for a GBW near 2 MHz} -60 2410 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2500 0 0 {name=CC0 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2470 0 0 {name=l95 lab=CZ}

@@ -24,6 +24,8 @@ def _size(out, jobs):
     record, grid, sized = sizing.size(out / "runs", jobs=jobs, log=lambda text: print(text, flush=True))
     report.write_json(out / "sizing.json", record)
     print(report.sizing_table(record), flush=True)
+    print(report.degeneration_table(record), flush=True)
+    print(report.headroom_table(record), flush=True)
     for role in ("input", "load"):
         print(f"{role}: {record[role]['why_length']}", flush=True)
     for item in record["unmet"]:

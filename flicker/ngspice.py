@@ -16,7 +16,7 @@ FREQUENCY_START = 0.1
 FREQUENCY_STOP = 1e6
 POINTS_PER_DECADE = 20
 
-OP_FIELDS = ("id", "gm", "gds", "vdsat", "vth", "cgg", "vgs", "vds")
+OP_FIELDS = ("id", "gm", "gds", "vdsat", "vth", "cgg", "vgs", "vds", "gmbs", "cgs", "cgd", "cgb", "capbd")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -52,7 +52,13 @@ class Geometry:
 
 @dataclass
 class Run:
-    """One ngspice run: one device, one region, one corner and temperature."""
+    """One ngspice run: one device, one region, one corner and temperature.
+
+    The bulk sits at the source unless one of two biases is given, both as reverse-bias magnitudes in V.
+    bulk_to_gate holds the bulk that far beyond the gate, as for a pfet whose well is tied to the supply
+    while its gate sits at the common mode. source_to_bulk lifts the source above the bulk by a fixed
+    amount, as for a device over a degeneration resistor.
+    """
     device: str
     region: str
     temperature: float
@@ -63,12 +69,18 @@ class Run:
     corner: str = "tt"
     noise: bool = True
     name: str = ""
+    bulk_to_gate: float = None
+    source_to_bulk: float = 0.0
 
     def __post_init__(self):
         if (self.currents is None) == (self.gate_voltages is None):
             raise ValueError("give either drain currents or gate voltages for the bias points")
         if not self.geometries:
             raise ValueError("a run needs at least one geometry")
+        if self.bulk_to_gate is not None and self.source_to_bulk:
+            raise ValueError("give the bulk either against the gate or against the source, not both")
+        if (self.bulk_to_gate is not None and self.bulk_to_gate <= 0) or self.source_to_bulk < 0:
+            raise ValueError("the bulk bias is a reverse bias and must be positive")
         if not self.name:
             temperature = f"{self.temperature:g}".replace("-", "m")
             self.name = f"{self.device}_{self.region}_{self.corner}_{temperature}C"
@@ -96,6 +108,11 @@ class OperatingPoint:
     cgg: float
     vgs: float
     vds: float
+    gmbs: float
+    cgs: float
+    cgd: float
+    cgb: float
+    capbd: float
 
 
 @dataclass
@@ -130,7 +147,19 @@ def deck(run, library):
             f"Vg{k} g{k} gsw dc 0 ac 1",
             f"Vd{k} dd{k} 0 dc {sign * run.vds:g}",
             f"Vm{k} dd{k} d{k} dc 0",
-            f"X{k} d{k} g{k} 0 0 {full} w={geometry.w:g} l={geometry.l:g} nf={geometry.nf}"
+        ]
+
+        # hold the bulk on the sweep without the ac drive, or at a fixed reverse bias
+        if run.bulk_to_gate is not None:
+            lines.append(f"Vb{k} b{k} gsw dc {-sign * run.bulk_to_gate:g}")
+            bulk = f"b{k}"
+        elif run.source_to_bulk:
+            lines.append(f"Vb{k} b{k} 0 dc {-sign * run.source_to_bulk:g}")
+            bulk = f"b{k}"
+        else:
+            bulk = "0"
+        lines += [
+            f"X{k} d{k} g{k} 0 {bulk} {full} w={geometry.w:g} l={geometry.l:g} nf={geometry.nf}"
             f" ad={junction['ad']:.6g} as={junction['as']:.6g}"
             f" pd={junction['pd']:.6g} ps={junction['ps']:.6g}",
             f"H{k} out{k} 0 Vm{k} {sign}",
@@ -152,6 +181,8 @@ def deck(run, library):
         for k in range(len(run.geometries)):
             value = f"$vgs_{k}_{j}" if run.currents is not None else f"{sign * bias:g}"
             lines.append(f"alter vg{k} dc={value}")
+            if run.bulk_to_gate is not None:
+                lines += [f"let bulk = {value} + {-sign * run.bulk_to_gate:g}", f"alter vb{k} dc=$&bulk"]
         lines.append("op")
         for k in range(len(run.geometries)):
             device = f"@m.x{k}.m{full}"
@@ -159,8 +190,11 @@ def deck(run, library):
                       f"let op_gds = {device}[gds]", f"let op_vdsat = {device}[vdsat]",
                       f"let op_vth = {device}[vth]", f"let op_cgg = {device}[cgg]",
                       f"let op_vgs = v(g{k})", f"let op_vds = v(d{k})",
+                      f"let op_gmbs = {device}[gmbs]", f"let op_cgs = {device}[cgs]",
+                      f"let op_cgd = {device}[cgd]", f"let op_cgb = {device}[cgb]",
+                      f"let op_capbd = {device}[capbd]",
                       f'echo "@op {k} {j} $&op_id $&op_gm $&op_gds $&op_vdsat $&op_vth'
-                      f' $&op_cgg $&op_vgs $&op_vds"']
+                      f' $&op_cgg $&op_vgs $&op_vds $&op_gmbs $&op_cgs $&op_cgd $&op_cgb $&op_capbd"']
         lines.append("destroy all")
         if not run.noise:
             continue
@@ -287,6 +321,11 @@ def _bias_problems(result):
                 problems.append(((k, j), f"{where} draws {abs(point.id):.4g} A instead of {target:.4g} A,"
                                          " so the target lies outside the gate sweep"))
                 continue
+        if run.bulk_to_gate is not None and abs(point.vgs) > run.bulk_to_gate:
+            problems.append(((k, j), f"{where} needs |Vgs| = {abs(point.vgs):.3g} V, more than the"
+                                     f" {run.bulk_to_gate:g} V from its gate to its well, so its source junction"
+                                     " would conduct"))
+            continue
         headroom = abs(point.vds) - abs(point.vdsat)
         if run.region == "saturation" and headroom <= 0:
             problems.append(((k, j), f"{where} is not saturated (Vds {point.vds:.3g} V, Vdsat {point.vdsat:.3g} V)"))

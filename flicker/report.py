@@ -2,6 +2,7 @@
 
 import csv
 import json
+import math
 
 from . import budget, extraction
 from .ngspice import FREQUENCY_START, FREQUENCY_STOP, POINTS_PER_DECADE
@@ -72,12 +73,26 @@ def sizing_table(record):
     rows = []
     for role in ("input", "load"):
         item = record[role]
-        rows.append([role, item["device"], f"{item['width_um']:g}", f"{item['length_um']:g}",
-                     f"{item['min_area_noise_um2']:.0f}", f"{item['min_area_offset_um2']:.0f}", item["binding"],
-                     f"{item['gm_s'] * 1e6:.0f}", f"{item['noise_uvrms']:.2f} / {item['noise_budget_uvrms']:g}",
+        rows.append([role, item["device"], item["bulk"], f"{item['width_um']:g}", f"{item['length_um']:g}",
+                     f"{item['fingers']}", f"{item['min_area_noise_um2']:.0f}", f"{item['min_area_offset_um2']:.0f}",
+                     item["binding"], f"{item['gm_s'] * 1e6:.0f}",
+                     f"{item['noise_uvrms']:.2f} / {item['noise_budget_uvrms']:g}",
                      f"{item['offset_mv']:.3f} / {item['offset_budget_mv']:g}"])
-    return _grid(("Role", "Device", "W (um)", "L (um)", "Min WL noise (um2)", "Min WL offset (um2)", "Binding",
-                  "gm (uS)", "Flicker (uVrms) / budget", "Offset sigma (mV) / budget"), rows)
+    return _grid(("Role", "Device", "Bulk", "W (um)", "L (um)", "nf", "Min WL noise (um2)", "Min WL offset (um2)",
+                  "Binding", "gm (uS)", "Noise (uVrms) / budget", "Offset sigma (mV) / budget"), rows)
+
+
+def degeneration_table(record):
+    item = record["degeneration"]
+    load = record["load"]
+    if item is None:
+        return _grid(("Source resistor",), [["none: the headroom at ff, 125 C leaves no room"]])
+    rows = [[item["device"], f"{item['width_um']:g}", f"{item['length_um']:g}", f"{item['resistance_ohm'] / 1e3:.2f}",
+             f"{item['source_tt_125c_v'] * 1e3:.0f} / {item['source_ff_125c_v'] * 1e3:.0f}", item["bound"],
+             f"{load['flicker_uvrms']:.2f}", f"{item['thermal_uvrms']:.2f}",
+             f"{load['device_offset_mv']:.3f}", f"{item['offset_mv']:.3f}"]]
+    return _grid(("Device", "W (um)", "L (um)", "R, tt 27 C (kohm)", "I R tt 125 C / ff 125 C (mV)", "Bound",
+                  "Load flicker (uVrms)", "R thermal (uVrms)", "Load offset (mV)", "R offset (mV)"), rows)
 
 
 def _sized_rows(sized):
@@ -99,25 +114,57 @@ def _span(values):
     return f"{min(values):g} to {max(values):g}"
 
 
+LIMIT_WORDS = {
+    "noise": "the noise budget",
+    "offset": "the offset budget",
+    "inverse_gain": "the gain criterion",
+    "vsg_slow_cold": "the tail headroom at ss, -40 C",
+    "vgs_slow_cold": "the Vgs cap at ss, -40 C",
+    "vdsat_fast_hot": "the load's Vdsat at ff, 125 C",
+    "pair_drain_fast_hot": "the input pair's Vsd at ff, 125 C",
+    "output_stack_fast_hot": "the output-side headroom at ff, 125 C",
+}
+
+
 def _shorter(item, what):
-    """A sentence on the grid lengths below the chosen one when none of them fits."""
+    """A sentence on the grid lengths below the chosen one when none of them fits, with the limits they miss."""
     shorter = [row for row in item["candidates"] if row["length_um"] < item["length_um"]]
     if not shorter or any(row["width_um"] is not None for row in shorter):
         return []
+    missed = []
+    for row in shorter:
+        for name, width in row["min_width_um"].items():
+            if width is None and name not in missed:
+                missed.append(name)
     lengths = ", ".join(f"{row['length_um']:g}" for row in shorter)
-    return [f"Shorter {what} (L = {lengths} µm) would need W above {budget.MAX_WIDTH:g} µm, the widest"
-            " that one instance of the kit's models takes."]
+    if not missed:
+        return [f"Shorter {what} (L = {lengths} µm) would need W above {budget.MAX_WIDTH:g} µm, the widest"
+                " that one instance of the kit's models takes."]
+    words = " or ".join(LIMIT_WORDS.get(name, name) for name in missed)
+    return [f"Shorter {what} (L = {lengths} µm) miss {words} at every width up to {budget.MAX_WIDTH:g} µm."]
 
 
 def headroom_table(record):
     input_item, load_item, amplifier = record["input"], record["load"], record["amplifier"]
+    source = record["degeneration"]["source_ff_125c_v"] if record["degeneration"] else 0.0
     rows = [
-        ["Input Vsg, ss, -40 C", f"{input_item['vsg_ss_m40c_v']:.3f} V",
+        ["Input Vsg, ss, -40 C, {:g} µA".format(input_item["current_ss_m40c_a"] * 1e6),
+         f"{input_item['vsg_ss_m40c_v']:.3f} V",
          f"at most {input_item['vsg_ss_m40c_cap_v']:.2f} V (tail Vsd 150 mV at vcm 0.65 V, 1.7 V)"],
-        ["Load Vgs, ss, -40 C", f"{load_item['vgs_ss_m40c_v']:.3f} V", f"at most {load_item['vgs_ss_m40c_cap_v']:.2f} V"],
-        ["Load Vgs, ff, 125 C", f"{load_item['vgs_ff_125c_v']:.3f} V", "sets the input Vsd below"],
+        ["Input gm/gds, ff, 125 C, {:g} µA".format(budget.DESIGN_CURRENT * 1e6),
+         f"{input_item['intrinsic_gain_ff_125c']:.0f}", f"at least {input_item['intrinsic_gain_min']:.0f}"],
+        ["Load Vgs, ss, -40 C, {:.1f} µA".format(load_item["current_ss_m40c_a"] * 1e6),
+         f"{load_item['vgs_ss_m40c_v']:.3f} V", f"at most {load_item['vgs_ss_m40c_cap_v']:.2f} V"],
+        ["Source drop, ff, 125 C, {:.1f} µA".format(load_item["current_ff_125c_a"] * 1e6), f"{source:.3f} V",
+         "largest that both limits below allow"],
+        ["Input drain on the diode side, ff, 125 C", f"{load_item['pair_drain_ff_125c_v']:.3f} V",
+         f"at most {load_item['pair_drain_ff_125c_cap_v']:.3f} V"],
         ["Input Vsd, ff, 125 C, vcm 0.4 V", f"{amplifier['input_pair_vsd_ff_125c_vcm_0v4_v']:.3f} V",
          f"at least {amplifier['input_pair_vsd_min_v']:.2f} V"],
+        ["Source drop, load and cascode Vds, ff, 125 C", f"{load_item['output_stack_ff_125c_v']:.3f} V",
+         f"at most {load_item['output_stack_ff_125c_cap_v']:.2f} V (second-stage Vgs)"],
+        ["Load Vdsat, ff, 125 C", f"{load_item['vdsat_ff_125c_v']:.3f} V",
+         f"at most {budget.LOAD_VDS['ff'] - budget.LOAD_VDS_MARGIN:.2f} V"],
         ["Mirror pole, tt, 125 C", f"{load_item['mirror_pole_hz'] / 1e6:.2f} MHz",
          f"at least {load_item['mirror_pole_target_hz'] / 1e6:g} MHz"],
     ]
@@ -145,9 +192,10 @@ def rst(table, record, sized):
         "",
         "which is the empirical form of Flicker noise in MOS transistors (thesis), section 5.3, with the",
         "oxide capacitance Cox of the kit's model (epsrox times the vacuum permittivity over toxe). Kf is given",
-        "in SI units (A, F/m², m), so S_id comes out in A²/Hz. Every figure on this page comes from ngspice",
-        ".noise runs on single devices of the sky130A kit's models at process tt (schematic level, with",
-        "junction areas and no layout), made by `make flicker` with one folder a run under build/flicker/runs.",
+        "in SI units (A, F/m², m), so S_id comes out in A²/Hz. The coefficients come from ngspice .noise runs",
+        "on single devices of the sky130A kit's models at process tt, and the sizing adds operating points at",
+        "ss and ff (schematic level, with junction areas and no layout). All are made by `make flicker` with one",
+        "folder a run under build/flicker/runs.",
         "The table covers pfet_01v8, nfet_01v8, pfet_01v8_lvt and",
         f"nfet_01v8_lvt in saturation and in triode at {temperatures}. 125 °C is the sizing corner because",
         "gate-referred flicker noise in this kit grows with temperature.",
@@ -188,13 +236,58 @@ def rst(table, record, sized):
         "Sized first-stage devices",
         "-------------------------",
         "",
-        "The input pair and the mirror loads of opamp_in are sized at 125 °C and {:g} µA each by the same".format(
+        "The input pair, the mirror loads and their source resistors of opamp_in are sized at 125 °C and",
+        "{:g} µA a device by the same extraction on a grid of W and L, followed by runs at the chosen".format(
             budget.DESIGN_CURRENT * 1e6),
-        "extraction on a grid of W and L, followed by a run at the chosen geometry. Flicker noise is integrated",
-        "from {:g} Hz to {:g} kHz with the fitted EF over all four devices of each kind in A1 and A2, and the".format(
+        "geometry. The devices are simulated as they sit in the amplifier. The input device's n-well is tied",
+        "to VDD while its gate is at the common mode, so its bulk is held {:g} V beyond the gate at tt,".format(
+            budget.SUPPLY_TYPICAL - budget.VCM_TYPICAL),
+        "{:g} V at ss, -40 °C and {:g} V at ff, 125 °C. The load's bulk is at VSS, below its source by the".format(
+            budget.SUPPLY_LOW - budget.VCM_HIGH, budget.SUPPLY_HIGH - budget.VCM_LOW),
+        "drop on its source resistor. The cascode bias holds its drain {:g} V above its source at tt, 125 °C,".format(
+            budget.LOAD_VDS["tt"]),
+        "{:g} V at ss, -40 °C and {:g} V at ff, 125 °C. The crossings run at the current that the bias cell".format(
+            budget.LOAD_VDS["ss"], budget.LOAD_VDS["ff"]),
+        "gives there, {:g} and {:g} times its tt, 27 °C value at ss, -40 °C and ff, 125 °C (bias_dc bench on the".format(
+            budget.CORNER_CURRENT["ss"], budget.CORNER_CURRENT["ff"]),
+        "schematic), and A1's loads carry a further {:g} % from the trim pair.".format(budget.TRIM_SHARE * 100),
+        "",
+        "Flicker noise is integrated from {:g} Hz to {:g} kHz with the fitted EF over all four devices of each".format(
             budget.BAND[0], budget.BAND[1] / 1e3),
-        "loads are referred to the input through gm_load/gm_input. The offset sigma uses the kit's threshold",
-        "mismatch over the square root of W L. The coefficients at the chosen geometries are:",
+        "kind in A1 and A2. A load's drain noise and its threshold mismatch reach the input through",
+        "",
+        ".. math::",
+        "",
+        "   G = \\frac{g_{m,load}}{\\left(1 + (g_{m,load} + g_{mbs,load}) R_s\\right) g_{m,input}}",
+        "",
+        "and the thermal noise 4kTR_s and the mismatch of the resistor pair through the same expression with",
+        "g_m + g_mbs in the numerator. The offset sigma uses the kit's threshold mismatch over the square root",
+        "of W L, and the resistor's {:.2f} % µm over the square root of its W L, applied to the drop I R_s.".format(
+            record["degeneration"]["mismatch_pct_um"] * math.sqrt(2) if record["degeneration"] else 0.0),
+        "",
+        "The input length is the shortest one whose gm/gds at ff, 125 °C and {:g} µA reaches {:.0f}. The".format(
+            budget.DESIGN_CURRENT * 1e6, record["input"]["intrinsic_gain_min"]),
+        "loaded open-loop gain target is {:g} dB and A1's second stage gives {:g} dB on its load at ff, 125 °C".format(
+            budget.OPEN_LOOP_GAIN_DB, budget.SECOND_STAGE_GAIN_DB),
+        "(its output over its input at 0.1 Hz in the whole circuit on the schematic),",
+        "so the first stage needs {:.1f} dB. The cascoded load may add a tenth to the input device's output".format(
+            budget.OPEN_LOOP_GAIN_DB - budget.SECOND_STAGE_GAIN_DB),
+        "conductance, which sets the criterion at 1.1 times that gain. The source resistor is the largest that",
+        "keeps the input pair's Vsd at {:g} mV on the diode side at ff, 125 °C, vcm {:g} V, and that keeps".format(
+            budget.SATURATION_MARGIN * 1e3, budget.VCM_LOW),
+        "the drop, the load's {:g} V and the cascode's {:g} V below the second stage's Vgs of {:g} V on the".format(
+            budget.LOAD_VDS["ff"], budget.CASCODE_VDS, budget.FIRST_STAGE_OUTPUT_FF),
+        "output side (the first-stage output at ff, 125 °C in the whole circuit on the schematic). Its width is",
+        "the narrowest whose pair mismatch stays within {:g} mV at the input.".format(budget.RESISTOR_OFFSET * 1e3),
+        "The mirror pole is estimated as",
+        "",
+        ".. math::",
+        "",
+        "   f_m = \\frac{g_{m,load}}{2 \\pi \\left(2 C_{gs} + (1 + (g_m + g_{mbs}) R_s) C_{node}\\right)}",
+        "",
+        "where C_node holds the output-side load's Cgd, both loads' Cgb, the input device's drain and",
+        "{:g} pF of wiring, cascode drain and trim pair. The coefficients at the chosen geometries are:".format(
+            budget.DIODE_NODE_WIRING * 1e12),
         "",
         _sized_rows(sized),
         "",
@@ -202,16 +295,20 @@ def rst(table, record, sized):
         "",
         sizing_table(record),
         "",
+        degeneration_table(record),
+        "",
         "For the input pair, {}.".format(record["input"]["why_length"].split(" (")[0]),
         *_shorter(record["input"], "input devices"),
         "For the loads, {}.".format(record["load"]["why_length"].split(" (")[0]),
         *_shorter(record["load"], "loads"),
-        "The amplifier offset sigma is {:.3f} mV against {:g} mV, and the first-stage gain at these sizes is".format(
+        "The amplifier offset sigma is {:.3f} mV against {:g} mV. The first-stage gain at these sizes is".format(
             amplifier["offset_sigma_mv"], amplifier["offset_budget_mv"]),
-        "{:.1f} dB (gm_input over the sum of the input and load gds).".format(amplifier["first_stage_gain_db"]),
-        "The mirror pole is estimated as gm_load over 2π times the gate capacitance of the two loads.",
+        "{:.1f} dB at ff, 125 °C, so the loaded open-loop gain is estimated at {:.1f} dB for A1 and {:.1f} dB".format(
+            amplifier["first_stage_gain_db"], amplifier["open_loop_gain_db"], amplifier["open_loop_gain_a2_db"]),
+        "for A2, whose second stage gives {:g} dB on the difference network's inverting input.".format(
+            amplifier["second_stage_gain_a2_db"]),
         "",
-        "The sizes hold this headroom, read from operating points of the chosen devices at 20 µA:",
+        "The sizes hold this headroom, read from operating points of the chosen devices:",
         "",
         headroom_table(record),
     ]

@@ -23,7 +23,7 @@ def write_log(path, run, points, seed, scatter=0.05):
             current, gm, _, _, _ = points[(k, j)]
             vds = run.polarity * run.vds
             lines.append(f"@op {k} {j} {run.polarity * current:.6E} {gm:.6E} {gm / 100:.6E} 0.1 0.3 1E-13"
-                         f" {run.polarity * 0.6:g} {vds:g}")
+                         f" {run.polarity * 0.6:g} {vds:g} {gm / 5:.6E} -7E-14 -1E-15 -2E-14 1E-14")
         for k in range(len(run.geometries)):
             current, gm, s1, exponent, floor = points[(k, j)]
             frequency, density = spectrum(s1, exponent, floor, seed + 17 * k + j, scatter)

@@ -40,6 +40,38 @@ class DeckTest(unittest.TestCase):
         self.assertIn("Vd0 dd0 0 dc 0.05", text)
         self.assertIn("alter vg0 dc=1.8", text)
 
+    def test_well_follows_gate(self):
+        print("deck: a pfet well tied to the supply follows the gate sweep and each bias point, without the ac drive")
+        run = Run("pfet_01v8_lvt", "saturation", 125.0, 0.5, [Geometry(20, 4)], currents=[5e-6, 10e-6],
+                  bulk_to_gate=1.2)
+        text = deck(run, "/kit/sky130.lib.spice")
+        self.assertIn("Vb0 b0 gsw dc 1.2", text)
+        self.assertIn("X0 d0 g0 0 b0 sky130_fd_pr__pfet_01v8_lvt", text)
+        self.assertIn("let bulk = $vgs_0_1 + 1.2", text)
+        self.assertEqual(text.count("alter vb0 dc=$&bulk"), 2)
+        self.assertIn("Vg0 g0 gsw dc 0 ac 1", text)
+
+    def test_source_above_bulk(self):
+        print("deck: an nfet over a source resistor has its bulk held below its source")
+        run = Run("nfet_01v8_lvt", "saturation", 125.0, 0.11, [Geometry(20, 4)], currents=[20e-6],
+                  source_to_bulk=0.15)
+        text = deck(run, "/kit/sky130.lib.spice")
+        self.assertIn("Vb0 b0 0 dc -0.15", text)
+        self.assertIn("X0 d0 g0 0 b0 sky130_fd_pr__nfet_01v8_lvt", text)
+        self.assertNotIn("alter vb0", text)
+        self.assertIn("X0 d0 g0 0 0 sky130", deck(Run("nfet_01v8_lvt", "saturation", 125.0, 0.11, [Geometry(20, 4)],
+                                                        currents=[20e-6]), "/kit/sky130.lib.spice"))
+
+    def test_bulk_biases_checked(self):
+        print("run: both bulk biases at once, or a forward bias, are refused")
+        with self.assertRaises(ValueError):
+            Run("pfet_01v8_lvt", "saturation", 125.0, 0.5, [Geometry(20, 4)], currents=[1e-6], bulk_to_gate=1.2,
+                source_to_bulk=0.1)
+        with self.assertRaises(ValueError):
+            Run("pfet_01v8_lvt", "saturation", 125.0, 0.5, [Geometry(20, 4)], currents=[1e-6], bulk_to_gate=-0.2)
+        with self.assertRaises(ValueError):
+            Run("nfet_01v8_lvt", "saturation", 125.0, 0.5, [Geometry(20, 4)], currents=[1e-6], source_to_bulk=-0.1)
+
     def test_run_needs_one_bias_kind(self):
         print("run: currents and gate voltages together are refused")
         with self.assertRaises(ValueError):
@@ -141,6 +173,32 @@ class LogTest(unittest.TestCase):
             parse_log(GOOD, run)
         result = parse_log(GOOD, run, strict=False)
         self.assertIn(0, result.rejected)
+
+    def test_beyond_the_well(self):
+        print("log: a bias point whose |Vgs| passes the gate-to-well voltage fails in strict mode and is listed otherwise")
+        run = Run("pfet_01v8_lvt", "saturation", 125.0, 0.9, [Geometry(20, 4)],
+                  currents=[5e-6, 10e-6, 20e-6], name="case", bulk_to_gate=0.7)
+        with self.assertRaisesRegex(NgspiceOutputError, "would conduct"):
+            parse_log(GOOD, run)
+        result = parse_log(GOOD, run, strict=False)
+        self.assertIn("bias point 2", result.rejected[0])
+
+    def test_operating_point_fields(self):
+        print("log: the kept log gives gmbs, the gate capacitances and the drain junction of each point")
+        result = parse_log(GOOD, case_run())
+        point = result.points[(0, 2)]
+        self.assertGreater(point.gmbs, 0)
+        self.assertLess(point.cgs, 0)
+        self.assertGreater(point.capbd, 0)
+        self.assertAlmostEqual(abs(point.cgs) + abs(point.cgd) + abs(point.cgb), point.cgg, delta=0.02 * point.cgg)
+
+    def test_short_operating_point(self):
+        print("log: an operating point with a field missing is an error")
+        lines = self.text.splitlines()
+        index = next(i for i, line in enumerate(lines) if line.startswith("@op 0 1"))
+        lines[index] = lines[index].rsplit(" ", 1)[0]
+        with self.assertRaisesRegex(NgspiceOutputError, "expected 15 values"):
+            parse_log(self.write("\n".join(lines)), case_run())
 
     def test_wrong_region(self):
         print("log: saturated points read as triode are refused")

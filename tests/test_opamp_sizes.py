@@ -7,10 +7,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "opamp_in.sch"
+TRIM = ROOT / "cells" / "trim_dac.sch"
 SIZING = ROOT / "build" / "flicker" / "sizing.json"
 
 DEVICES = {"M1": ("input", "pfet_01v8_lvt"), "M2": ("input", "pfet_01v8_lvt"),
            "M3": ("load", "nfet_01v8_lvt"), "M4": ("load", "nfet_01v8_lvt")}
+RESISTORS = ("R3", "R4")
+AUXILIARY = ("MAP", "MAN")
+
+# bulk pin of an unrotated, unmirrored kit transistor symbol, from its origin
+BULK_PIN = (20, 0)
 
 
 def _block(text, start):
@@ -42,15 +48,37 @@ def _attributes(text):
     return attributes
 
 
-def components(text):
-    """Symbol and attributes of every component line of an xschem schematic."""
+def placed(text):
+    """Symbol, origin, rotation, mirror and attributes of every component line of an xschem schematic."""
     found = []
     for match in re.finditer(r"^C \{", text, re.M):
         symbol, after = _block(text, match.end() - 1)
         brace = text.index("{", after)
+        x, y, rotation, mirror = (float(value) for value in text[after:brace].split())
         attributes, _ = _block(text, brace)
-        found.append((symbol, _attributes(attributes)))
+        found.append((symbol, (x, y), int(rotation), int(mirror), _attributes(attributes)))
     return found
+
+
+def components(text):
+    """Symbol and attributes of every component line of an xschem schematic."""
+    return [(symbol, attributes) for symbol, _, _, _, attributes in placed(text)]
+
+
+def labels(text):
+    """Net name of every lab_pin, by its position."""
+    return {origin: attributes.get("lab") for symbol, origin, _, _, attributes in placed(text)
+            if symbol == "lab_pin.sym"}
+
+
+def bulk_net(text, name):
+    """Net on the bulk pin of an unrotated transistor, or None when the device is rotated or mirrored."""
+    for symbol, (x, y), rotation, mirror, attributes in placed(text):
+        if attributes.get("name") == name:
+            if rotation or mirror:
+                return None
+            return labels(text).get((x + BULK_PIN[0], y + BULK_PIN[1]))
+    return None
 
 
 class OpampSizesTest(unittest.TestCase):
@@ -83,6 +111,44 @@ class OpampSizesTest(unittest.TestCase):
                 self.assertAlmostEqual(width, sizes["width_um"], places=6,
                                        msg=f"{name} W = {width:g} um, sizing chose {sizes['width_um']:g} um")
                 self.assertEqual(float(attributes.get("mult", "1")), 1.0, f"{name} must keep mult=1")
+                self.assertEqual(int(attributes["nf"]), sizes["fingers"], f"{name} nf differs from the sizing")
+                for pin, value in sizes["junctions_um"].items():
+                    self.assertAlmostEqual(float(attributes[pin]), value, delta=1e-3,
+                                           msg=f"{name} {pin} = {attributes[pin]}, sizing gives {value:g}")
+
+    def test_bulk_as_sized(self):
+        text = SCHEMATIC.read_text()
+        for name, (role, _) in DEVICES.items():
+            with self.subTest(device=name):
+                wanted = self.sizing[role]["bulk"]
+                self.assertEqual(bulk_net(text, name), wanted, f"{name} must have its bulk at {wanted}")
+
+    def test_source_resistors(self):
+        sizes = self.sizing["degeneration"]
+        self.assertIsNotNone(sizes, "the sizing placed no source resistors")
+        for name in RESISTORS:
+            with self.subTest(device=name):
+                self.assertIn(name, self.devices, f"{name} is not in opamp_in.sch")
+                symbol, attributes = self.devices[name]
+                self.assertIn(sizes["device"], symbol, f"{name} is not a {sizes['device']}")
+                self.assertAlmostEqual(float(attributes["W"]), sizes["width_um"], places=6, msg=f"{name} W")
+                self.assertAlmostEqual(float(attributes["L"]), sizes["length_um"], places=6, msg=f"{name} L")
+                self.assertEqual(float(attributes.get("mult", "1")), 1.0, f"{name} must keep mult=1")
+
+    def test_trim_pair(self):
+        text = TRIM.read_text()
+        devices = {attributes.get("name"): (symbol, attributes) for symbol, attributes in components(text)}
+        width = self.sizing["input"]["width_um"] / 10
+        for name in AUXILIARY:
+            with self.subTest(device=name):
+                symbol, attributes = devices[name]
+                self.assertIn(self.sizing["input"]["device"], symbol)
+                self.assertAlmostEqual(float(attributes["W"]), width, places=6,
+                                       msg=f"{name} W must be a tenth of the input device's")
+                self.assertAlmostEqual(float(attributes["L"]), self.sizing["input"]["length_um"], places=6,
+                                       msg=f"{name} L must equal the input device's")
+                self.assertEqual(bulk_net(text, name), self.sizing["input"]["bulk"],
+                                 f"{name} must have its bulk where the input device has it")
 
 
 class SchematicParserTest(unittest.TestCase):
@@ -100,6 +166,17 @@ class SchematicParserTest(unittest.TestCase):
         self.assertEqual(attributes["W"], "945")
         self.assertEqual(attributes["L"], "3")
         self.assertEqual(found[1][1]["lab"], "INP")
+
+    def test_reads_bulk_pin(self):
+        print("opamp_in: the bulk net is read from the label on the bulk pin, and not for a rotated device")
+        text = ('C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=M1 W=475 L=6}\n'
+                'C {lab_pin.sym} 20 500 0 0 {name=l1 lab=VDD}\n'
+                'C {lab_pin.sym} 20 470 0 0 {name=l2 lab=TAIL}\n'
+                'C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 500 1 0 {name=M2 W=475 L=6}\n'
+                'C {lab_pin.sym} 420 500 0 0 {name=l3 lab=VDD}\n')
+        self.assertEqual(bulk_net(text, "M1"), "VDD")
+        self.assertIsNone(bulk_net(text, "M2"))
+        self.assertIsNone(bulk_net(text, "M9"))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 bias start-up after a 10 us supply ramp
 Vdd vdd 0 pwl(0 0 10u {vdd})
-Xbias vdd 0 ib_a1 ib_a2 ib_a3 ib_trim bias
+Xbias vdd 0 ib_a1 ib_a2 ib_a3 ib_trim ib_trim2 bias
+* the second trim DAC (on A2, held at code 32) draws like the first
+XMl5 ib_trim2 ib_trim2 vdd vdd sky130_fd_pr__pfet_01v8 W=50 L=4 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
 
 * load the outputs with pfet diodes like the amplifiers' own
 Vm1 d1 ib_a1 0

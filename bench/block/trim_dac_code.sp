@@ -3,7 +3,8 @@ Vdd vdd 0 {vdd}
 Vref refs 0 0.9
 Rref refs ref 10
 Ibias ibias 0 5u
-Xdut vdd 0 ref ibias trim0 trim1 trim2 trim3 trim4 trim5 outp outn trim_dac
+Vcm vcm 0 0.45
+Xdut vdd 0 ref vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 outp outn trim_dac
 
 * drive the trim pins through 1 kohm, set by the code loop below
 Vt0 t0 0 0
@@ -27,14 +28,14 @@ Iln vdd ln 20u
 XMlp lp lp 0 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
 XMln ln ln 0 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
 
-* copy A1's input pair at 40 uA for gm1, gates 1 mV apart
+* copy A1's input pair at 40 uA for gm1, well at VDD, gates 1 mV apart
 Itr vdd csr 40u
 Vgp gp 0 0.4505
 Vgn gn 0 0.4495
 Vrp drp 0 0.5
 Vrn drn 0 0.5
-XMrp drp gp csr csr sky130_fd_pr__pfet_01v8_lvt W=200 L=14 nf=1 ad=58 as=58 pd=400.58 ps=400.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
-XMrn drn gn csr csr sky130_fd_pr__pfet_01v8_lvt W=200 L=14 nf=1 ad=58 as=58 pd=400.58 ps=400.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
+XMrp drp gp csr vdd sky130_fd_pr__pfet_01v8_lvt W=475 L=6 nf=10 ad=68.875 as=82.65 pd=477.9 ps=573.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
+XMrn drn gn csr vdd sky130_fd_pr__pfet_01v8_lvt W=475 L=6 nf=10 ad=68.875 as=82.65 pd=477.9 ps=573.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
 
 .control
 set num_threads=1

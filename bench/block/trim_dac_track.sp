@@ -2,10 +2,12 @@ trim_dac step with the bias cell feeding the aux tail and A1's copy
 Vdd vdd 0 {vdd}
 Vref refs 0 0.9
 Rref refs ref 10
-Xdut vdd 0 ref ibias trim0 trim1 trim2 trim3 trim4 trim5 outp outn trim_dac
+Vcm vcm 0 0.45
+Xdut vdd 0 ref vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 outp outn trim_dac
 
 * bias the aux tail from IB_TRIM, and scale A1's tail and loads from IB_A1
-Xbias vdd 0 ib_a1 ib_a2 ib_a3 ibias bias
+Xbias vdd 0 ib_a1 ib_a2 ib_a3 ibias ib_trim2 bias
+XMl5 ib_trim2 ib_trim2 vdd vdd sky130_fd_pr__pfet_01v8 W=50 L=4 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
 Vm1 d1 ib_a1 0
 XMl1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
 XMl2 ib_a2 ib_a2 vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
@@ -33,14 +35,14 @@ Fln vdd ln Vm1 4
 XMlp lp lp 0 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
 XMln ln ln 0 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
 
-* copy A1's input pair at 8 x IB_A1 for gm1, gates 1 mV apart
+* copy A1's input pair at 8 x IB_A1 for gm1, well at VDD, gates 1 mV apart
 Ftr vdd csr Vm1 8
 Vgp gp 0 0.4505
 Vgn gn 0 0.4495
 Vrp drp 0 0.5
 Vrn drn 0 0.5
-XMrp drp gp csr csr sky130_fd_pr__pfet_01v8_lvt W=200 L=14 nf=1 ad=58 as=58 pd=400.58 ps=400.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
-XMrn drn gn csr csr sky130_fd_pr__pfet_01v8_lvt W=200 L=14 nf=1 ad=58 as=58 pd=400.58 ps=400.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
+XMrp drp gp csr vdd sky130_fd_pr__pfet_01v8_lvt W=475 L=6 nf=10 ad=68.875 as=82.65 pd=477.9 ps=573.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
+XMrn drn gn csr vdd sky130_fd_pr__pfet_01v8_lvt W=475 L=6 nf=10 ad=68.875 as=82.65 pd=477.9 ps=573.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
 
 .control
 set num_threads=1

@@ -1,0 +1,149 @@
+Design failures
+===============
+
+Each failure met while the first cut was designed, with its cause and its fix. Figures are from
+schematic simulations with the kit's models.
+
+Amplifiers
+----------
+
+Inverting INP
+   With the mirror diode on M1's drain, INP was the inverting input. The diode was moved to M2's
+   drain, so TRIMP is the first-stage output and TRIMN the diode node.
+
+Long-L tail not flat enough
+   In the kit's binned models a single long-L tail changed by 1 to 2 % as the input common mode
+   moved over its range at ss, -40 C. The tail was cascoded, with a resistor-set cascode bias.
+
+Tail at 34.6 uA instead of 40 uA
+   The bias diode and the tail saw different drain voltages. A replica cascode was added on the
+   diode side.
+
+Input pair at the edge of saturation
+   With the bulk of the input pair at its common source, the pair sat about 90 mV from saturation
+   at ff, 125 C and vcm 0.4 V on the degenerated, cascoded load, which gave 48 dB of first-stage
+   CMRR and 65 dB of loaded gain. The n-well of the pair was tied to VDD, which raises the pair's
+   source by the body effect (402 mV of pair Vsd at that corner in the block bench).
+
+Load flicker noise
+   Undegenerated nfet_01v8_lvt loads small enough for the mirror pole gave about 13 times the load
+   noise share. The loads were degenerated with res_high_po; the first cut used about 8 kohm,
+   which also brought the load's offset share near 0.16 mV. The sizing step later set the
+   resistor by headroom (see Degeneration limited on one side only), at 4.94 kohm.
+
+Load mirror at the triode edge at ff
+   With 8 kohm of degeneration, a five-unit cascode bias string left M3 and M4 at the triode
+   edge at ff (A2 at 69.7 dB), and seven units fixed it. With the 4.94 kohm that the sizing step
+   now sets, the string went back to five units, with which the block bench opamp_in_dc reads
+   92.4 dB of CMRR at ff.
+
+Nulling resistor too large
+   An 8 kohm nulling resistor put a zero at 1.4 MHz and pushed the unity-gain crossing to 4 to
+   8 MHz. It is 3 kohm now.
+
+A3 margin lost to its input capacitance
+   A 300/5 input pair on R3 and R4 (52 kohm) cost about 17 degrees of margin. The pair is 160/4.
+
+Flicker sizing against the kit's models
+---------------------------------------
+
+Model bin width
+   A device wider than 1010 um gave "could not find a valid modelname", because the bin is chosen
+   by the total width, fingers or not. Each instance is kept at 1000 um or less.
+
+Kf depends on W
+   The kit's flicker model scales with W as well as L, so a Kf taken at one geometry mispredicts
+   another. Coefficients are extracted over a W by L grid and again at the chosen geometry.
+
+Plain-load sizing misses the mirror pole
+   Sized as undegenerated loads, the load budget asked for about 4800 um2 a device, which put the
+   mirror pole at 1.5 MHz, below three times the GBW.
+
+Degeneration limited on one side only
+   The sizing step first limited the source resistors by the diode side's headroom alone and
+   asked for a resistor that left no room on the output side, where the load and its cascode
+   must fit below the second stage's Vgs at ff, 125 C. It now takes the smaller of the two
+   limits; the output side binds, at 4.94 kohm.
+
+Load capacitance at the wrong drain voltage
+   The load devices were simulated for their capacitances at a drain voltage unlike the
+   mirror's, so the estimated mirror pole missed part of Cgd. The sizing step now biases each load at
+   its own Vds and counts Cgd at the diode node.
+
+Gate sweep capped at the well
+   A gate sweep of the lvt pair capped at the n-well voltage stopped short of the current it was
+   asked for, and the measure that looked for that current failed. The sweep reaches past the
+   well now.
+
+Pole rule that no size meets
+   The plan's rule of a mirror pole at three times the GBW could not be met together with the
+   noise and offset budgets by any load in the grid. The sizing step reports the pole that it
+   reaches; the schematic has 2.5 to 2.8 times the GBW and the margins are met with it. The miss
+   is kept in the design review.
+
+Bias
+----
+
+Latch start-up powered up already done
+   Without steering capacitors the start-up latch powered up in its done state, so the kick never
+   fired and every current stayed in the pA range. MiM capacitors from X to VDD and from Y to VSS
+   set the latch during the supply ramp.
+
+Operating point with the bias off
+   With the latch alone, a plain operating point found the bias off. A small nfet from PG to NG
+   (MSU) makes the zero-current state impossible at DC and carries under 0.1 nA once the core runs.
+
+MSU alone starts too slowly
+   Used in place of the latch, MSU injected 0.3 nA at ss, -40 C, 1.7 V, and the outputs were still
+   at 0.13 nA after 100 us. The latch gives the power-up kick, and MSU only rules out the off state.
+
+Trim DAC
+--------
+
+Mid-level divider moves the aux gates
+   A single ladder towards a REF/2 level moved the OUTN-side gate by 130 mV with code and put the
+   aux pair in triode at ff, 125 C. Two complementary ladders keep both gates at REF/2.
+
+Aux pair reversed at ff
+   With the aux gates at a fixed fraction of REF, the aux pair's drain on the TRIMN side sat
+   0.68 V above its source at ff, 125 C and vcm 0.4 V, so the pair ran reversed. The gates now
+   follow the input common mode (see Trimmed CMRR below).
+
+Trimmed CMRR fell with the trim
+   With the aux gates at a fixed level, the correction current changed with the input common
+   mode while A1's gm followed it, and a sample trimmed by more than about 1.5 mV lost up to
+   26 dB of CMRR in a prototype run. The gate ladders' midpoint is now driven by a common-mode
+   follower from A1's own input (a pfet_01v8_lvt at A1's density), and the aux tail is cascoded.
+
+Asymmetric load of A1 and A2
+   Only A1 carried the trim DAC, so A1 and A2 saw different loads at their first-stage outputs,
+   and the nominal CMRR at ff, 125 C was 59 dB. A twin trim_dac held at code 32 now loads A2 the
+   same way (90 dB nominal at ff after the fix).
+
+Benches
+-------
+
+Measures on expressions
+   A .meas on v(out,ref) found no vector. The benches compute differences in .control and measure
+   the vector.
+
+Vectors behind new plots
+   Vectors made with let are not visible from the plot of the next analysis. The benches name the
+   earlier plot ({$plot}.name) or keep state in the const plot.
+
+Trim bench rejected a good run
+   The trim command bench took any log line that ended in "failed" for an error, so ngspice's
+   "Warning: Dynamic gmin stepping failed", which it prints on the way to a good operating
+   point, voided the run. Warnings and notes are no longer read as errors; an aborted
+   operating point still is, and tests/test_trim_bench.py holds both.
+
+Start-up figure below zero
+   A core that is within 1 % before the supply ramp ends gave a negative settling time, which a
+   row with a lone maximum must not pass on. The bench now reports 0 us for it and prints the
+   time from the ramp's start beside it.
+
+Common-mode step read as a margin
+   The first common-mode step bench took the damping of a second-order loop from the overshoot of
+   the output common mode and read 29 degrees. The overshoot is R2 || Cf against the capacitance
+   at FB, a closed-loop zero, and the output then settles without ringing. The bench now reports
+   the swing back below the final value against the overshoot, which is what ringing would show.
