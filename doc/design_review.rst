@@ -140,9 +140,62 @@ Cases of the second reading
        cmrr_trim_term.
      - Shown on a prototype with the auxiliary gates at a fixed level: trimmed CMRR fell by up to
        26 dB (doc/failures.rst). After the fix, over 30 samples: cmrr_trim_term worst
-       -13.5 uV (ss), met; the cmrr row at the trimmed code worst 79.2 dB (ff), met. A1's tail
+       -13.5 uV (ss), met, with codes 19 to 42. At codes 0 and 63 the term is still about
+       35 uV (C1 below), so the case is open for corrections beyond about 1.5 mV; the cmrr row at the trimmed code worst 79.2 dB (ff), met. A1's tail
        current changes by 0.086, 0.26 and 0.12 % (tt, ss, ff) over vcm 0.4 to 0.65 V on
        block bench opamp_in_dc.
+
+Review of the changes to the plan
+---------------------------------
+
+The built design departs from the plan in four places: the trim is voltage-mode (R-2R ladders
+onto an auxiliary pair of A1's density, with a common-mode follower setting the pair's gates and
+a new port VCM), a twin trim_dac at code 32 loads A2 and takes a fifth bias output, the input
+pairs' n-well is tied to VDD, and the mirror pole is 2.5 to 2.8 times the GBW. These changes
+were read again apart from their design, with only the requirements and the plan, and worked
+through with single-block and whole-circuit decks on the schematic (tt; ss, -40 C, 1.7 V with
+high resistors; ff, 125 C at 1.9 and 1.7 V with low and high resistors). No row failed. Three
+budget overruns were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 26 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figure
+   * - C1
+     - The common-mode follower's gain is 0.690 at ss and 0.677 at ff (AC, trim_dac alone), so
+       at codes 0 and 63 the trim term is about 35 uV at ss and 32 uV at ff over vcm 0.4 to
+       0.65 V, against the 15 uV budget.
+     - low
+     - None yet. Tying the followers' bodies to their sources cut the term at ss to about 4 uV
+       and raised it at ff to about 43 uV (doc/failures.rst). Open, and listed.
+     - Whole circuit at codes 0, 32 and 63, ss and ff, by decks kept outside the project. The own row
+       cmrr_trim_term covers the 30 samples, whose codes lie within 19 to 42.
+   * - C2
+     - The two auxiliary pairs (47.5/6) add about 89 uV sigma each at the inputs, 127 uV
+       together, against the plan's 0.1 mV for trim_dac, A3 and bias together. The total sigma
+       comes to about 0.48 mV of the 0.5 mV cap.
+     - low
+     - None in this cut; a larger auxiliary pair at the same W/L would halve it, at a cost in
+       the mirror pole.
+     - offset row over 30 samples: 3 sigma 1.55 mV at worst, met.
+   * - C3
+     - Each trim_dac draws about 15 uA, so the supply current at tt is 282.6 uA against the
+       plan's 253 uA.
+     - low
+     - None in this cut; the trim_dac's diode and the CMREF sink can be scaled down.
+     - supply row at tt: 282.6 uA of 300 uA, met.
+
+No fault was found in the headroom of the new devices at ss and ff (the auxiliary
+tail is saturated at ss by only 13 to 16 mV), the trim range at 27 C (-3.11 to +3.02 mV at
+every process corner), the step (95 to 98 uV), the code-32 zero (about 2 uV at the input), the
+trim_dac's noise (0.27 uVrms at ff), the follower's response (no peaking) and a power-up with
+code 0 applied. Code changes in transient, a floating TRIM pin, REF source impedance and the
+n-well's supply rejection were not looked at.
 
 Crossings
 ---------

@@ -115,6 +115,17 @@ Trimmed CMRR fell with the trim
    26 dB of CMRR in a prototype run. The gate ladders' midpoint is now driven by a common-mode
    follower from A1's own input (a pfet_01v8_lvt at A1's density), and the aux tail is cascoded.
 
+Trim term at the ends of the code range
+   The common-mode follower has a gain of about 0.69 (body effect in MFP, whose well is at VDD,
+   and in MFN), so at codes 0 and 63 the correction still moves by about 35 uV over the input
+   common-mode range at ss, -40 C and by about 32 uV at ff, 125 C, against the 15 uV that the
+   CMRR budget leaves it. The cmrr_trim_term row holds on its 30 samples only because their codes
+   lie within 19 to 42. Two attempts were run on the whole circuit at codes 0, 32 and 63. With
+   the bodies of MFP and MFN tied to their sources, the term at ss fell to about 4 uV, but at ff
+   it rose to about 43 uV. With MFP's body alone at its source, it was 28 uV at ss and 66 uV at
+   ff. At ff the term therefore does not come from the follower's gain alone, and the follower is
+   unchanged. The case stays open.
+
 Asymmetric load of A1 and A2
    Only A1 carried the trim DAC, so A1 and A2 saw different loads at their first-stage outputs,
    and the nominal CMRR at ff, 125 C was 59 dB. A twin trim_dac held at code 32 now loads A2 the

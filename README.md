@@ -44,7 +44,9 @@ OUT − REF = (1 + 2 R2/Rg)(R4/R3)(INP − INN) = 25 × 4 × (INP − INN). u is
 The trim correction is a voltage across an auxiliary pair of A1's own device and current density,
 so it is referred to the input by a ratio of two gm's that track over temperature, not by a bias
 current over gm1. A twin trim_dac held at code 32 loads A2 in the same way, and the auxiliary
-pairs' gates follow the input common mode, so a trimmed part keeps its CMRR.
+pairs' gates follow the input common mode, so a trimmed part keeps its CMRR. At the ends of the
+code range the correction still moves by about 35 µV over the common-mode range, which is an
+open item.
 
 ## Results
 
