@@ -10,9 +10,13 @@ BENCHES := function noise offset gain ac cmrr supply loop startup trim
 BLOCK_BENCHES := $(basename $(notdir $(wildcard bench/block/*.sp)))
 CORNER ?= $(TYPICAL)
 
-.PHONY: all netlists flicker test sim blocks headroom signoff check pending clean
+.PHONY: all deps netlists flicker test sim blocks headroom signoff check pending clean
 
 all: netlists flicker
+
+# Python packages that the product code imports
+deps:
+	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy
 
 # xschem netlists of the leaf cells
 netlists: $(NETLISTS)
@@ -23,11 +27,11 @@ build/xschem/%.spice: cells/%.sch
 	@test -s $@
 
 # flicker coefficients and device sizing at 125 C
-flicker:
+flicker: deps
 	$(PYTHON) -m flicker all --out build/flicker
 
 # unit tests of the product code
-test:
+test: deps
 	$(PYTHON) -m unittest discover -s tests -v
 
 # whole amplifier at the typical corner, no mismatch
