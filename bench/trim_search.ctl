@@ -12,14 +12,13 @@ option temp=27
 setplot const
 let supply = {$last}.supply
 
-* state: step 0 and 1 read both ends, 2 to 7 set one bit each, 8 tries code+1
+* state: step 0 and 1 read both ends, 2 to 7 set one bit each, 8 tries code+1, 9 applies the code
 let trim_step = 0
 let trim_code = 0
 let trim_sign = 1
 let trim_end = 0
-let trim_best = 0
 let trim_out = 0
-while trim_step lt 9
+while trim_step lt 10
   if trim_step eq 0
     let trim_try = 0
   end
@@ -31,6 +30,9 @@ while trim_step lt 9
   end
   if trim_step eq 8
     let trim_try = trim_code + 1
+  end
+  if trim_step eq 9
+    let trim_try = trim_code
   end
   if trim_try gt 63
     let trim_try = 63
@@ -80,22 +82,7 @@ while trim_step lt 9
   let trim_step = trim_step + 1
 end
 
-* apply the chosen code and read its gain at 27 C
-let level0 = supply*(trim_code - 2*floor(trim_code/2))
-let level1 = supply*(floor(trim_code/2) - 2*floor(trim_code/4))
-let level2 = supply*(floor(trim_code/4) - 2*floor(trim_code/8))
-let level3 = supply*(floor(trim_code/8) - 2*floor(trim_code/16))
-let level4 = supply*(floor(trim_code/16) - 2*floor(trim_code/32))
-let level5 = supply*floor(trim_code/32)
-alter vtrim0 dc = $&level0
-alter vtrim1 dc = $&level1
-alter vtrim2 dc = $&level2
-alter vtrim3 dc = $&level3
-alter vtrim4 dc = $&level4
-alter vtrim5 dc = $&level5
-op
-let trim_now = v(out)-v(ref)
-set last = $curplot
+* read the gain at the chosen code, which step 9 left applied, at 27 C
 alter vsp dc = 0.5m
 alter vsn dc = -0.5m
 op

@@ -615,7 +615,7 @@ def _record(input_rows, chosen, input_geometry, input_sample, input_result, limi
         "intrinsic_gain_min": intrinsic_gain_min(),
         "drain_capacitance_f": abs(input_sample.typical.capbd) + abs(input_sample.typical.cgd),
         "candidates": _table_rows(input_rows),
-        "grid_left_out": [reason for reason in input_rejected.values()],
+        "grid_left_out": list(input_rejected.values()),
     })
     load_record = _area_record(chosen_load, load_geometry, load_sample, load_result, load_limits)
     pole = load_result["pole"]
@@ -641,7 +641,7 @@ def _record(input_rows, chosen, input_geometry, input_sample, input_result, limi
         "mirror_pole_hz": pole,
         "mirror_pole_target_hz": budget.MIRROR_POLE_RATIO * budget.GBW,
         "candidates": _table_rows(load_rows),
-        "grid_left_out": [reason for reason in load_rejected.values()],
+        "grid_left_out": list(load_rejected.values()),
     })
     if chosen_resistor:
         degeneration_record = {

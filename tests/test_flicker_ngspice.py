@@ -1,5 +1,6 @@
 # ngspice deck and log tests
 
+import dataclasses
 import tempfile
 import unittest
 from pathlib import Path
@@ -13,10 +14,11 @@ GOOD = CASES / "ngspice_pfet_lvt_saturation.log"
 GARBLED = CASES / "ngspice_garbled.log"
 
 
-def case_run():
-    """The run that wrote the kept log: one pfet_01v8_lvt, 5, 10 and 20 uA at 125 C."""
-    return Run("pfet_01v8_lvt", "saturation", 125.0, 0.9, [Geometry(20, 4)],
-               currents=[5e-6, 10e-6, 20e-6], name="case")
+def case_run(**changes):
+    """The run that wrote the kept log (one pfet_01v8_lvt, 5, 10 and 20 uA at 125 C), with any changes."""
+    run = Run("pfet_01v8_lvt", "saturation", 125.0, 0.9, [Geometry(20, 4)],
+              currents=[5e-6, 10e-6, 20e-6], name="case")
+    return dataclasses.replace(run, **changes)
 
 
 class DeckTest(unittest.TestCase):
@@ -160,15 +162,13 @@ class LogTest(unittest.TestCase):
 
     def test_missing_bias_point(self):
         print("log: a run that expects more bias points than the log holds is an error")
-        run = Run("pfet_01v8_lvt", "saturation", 125.0, 0.9, [Geometry(20, 4)],
-                  currents=[5e-6, 10e-6, 20e-6, 40e-6], name="case")
+        run = case_run(currents=[5e-6, 10e-6, 20e-6, 40e-6])
         with self.assertRaisesRegex(NgspiceOutputError, "missing"):
             parse_log(GOOD, run)
 
     def test_current_off_target(self):
         print("log: a current off its target fails in strict mode and is listed otherwise")
-        run = Run("pfet_01v8_lvt", "saturation", 125.0, 0.9, [Geometry(20, 4)],
-                  currents=[5e-6, 10e-6, 30e-6], name="case")
+        run = case_run(currents=[5e-6, 10e-6, 30e-6])
         with self.assertRaisesRegex(NgspiceOutputError, "instead of"):
             parse_log(GOOD, run)
         result = parse_log(GOOD, run, strict=False)
@@ -176,8 +176,7 @@ class LogTest(unittest.TestCase):
 
     def test_beyond_the_well(self):
         print("log: a bias point whose |Vgs| passes the gate-to-well voltage fails in strict mode and is listed otherwise")
-        run = Run("pfet_01v8_lvt", "saturation", 125.0, 0.9, [Geometry(20, 4)],
-                  currents=[5e-6, 10e-6, 20e-6], name="case", bulk_to_gate=0.7)
+        run = case_run(bulk_to_gate=0.7)
         with self.assertRaisesRegex(NgspiceOutputError, "would conduct"):
             parse_log(GOOD, run)
         result = parse_log(GOOD, run, strict=False)
@@ -202,8 +201,7 @@ class LogTest(unittest.TestCase):
 
     def test_wrong_region(self):
         print("log: saturated points read as triode are refused")
-        run = Run("pfet_01v8_lvt", "triode", 125.0, 0.9, [Geometry(20, 4)],
-                  currents=[5e-6, 10e-6, 20e-6], name="case")
+        run = case_run(region="triode")
         with self.assertRaisesRegex(NgspiceOutputError, "not in triode"):
             parse_log(GOOD, run)
 
