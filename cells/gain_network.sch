@@ -11,68 +11,68 @@ C {iopin.sym} -200 -180 0 0 {name=p2 lab=FB1}
 C {iopin.sym} -200 -160 0 0 {name=p3 lab=FB2}
 C {iopin.sym} -200 -140 0 0 {name=p4 lab=OUT2}
 C {iopin.sym} -200 -120 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RD1 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 0 0 0 0 {name=RD1 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VSS}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 80 0 0 0 {name=R2A1 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 80 0 0 0 {name=R2A1 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 80 -30 0 0 {name=l4 lab=OUT1}
 C {lab_pin.sym} 80 30 0 0 {name=l5 lab=n2a_1}
 C {lab_pin.sym} 60 0 0 0 {name=l6 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 160 0 0 0 {name=R2A2 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 160 0 0 0 {name=R2A2 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 160 -30 0 0 {name=l7 lab=n2a_1}
 C {lab_pin.sym} 160 30 0 0 {name=l8 lab=n2a_2}
 C {lab_pin.sym} 140 0 0 0 {name=l9 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 240 0 0 0 {name=R2A3 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 240 0 0 0 {name=R2A3 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 240 -30 0 0 {name=l10 lab=n2a_2}
 C {lab_pin.sym} 240 30 0 0 {name=l11 lab=n2a_3}
 C {lab_pin.sym} 220 0 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 320 0 0 0 {name=R2A4 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 320 0 0 0 {name=R2A4 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 320 -30 0 0 {name=l13 lab=n2a_3}
 C {lab_pin.sym} 320 30 0 0 {name=l14 lab=n2a_4}
 C {lab_pin.sym} 300 0 0 0 {name=l15 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R2A5 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 400 0 0 0 {name=R2A5 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l16 lab=n2a_4}
 C {lab_pin.sym} 400 30 0 0 {name=l17 lab=n2a_5}
 C {lab_pin.sym} 380 0 0 0 {name=l18 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 480 0 0 0 {name=R2A6 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 480 0 0 0 {name=R2A6 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 480 -30 0 0 {name=l19 lab=n2a_5}
 C {lab_pin.sym} 480 30 0 0 {name=l20 lab=FB1}
 C {lab_pin.sym} 460 0 0 0 {name=l21 lab=VSS}
 T {Rg, two units in parallel: 8 kohm keeps its thermal noise under 0.5 uVrms} 560 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 560 0 0 0 {name=RG1 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 560 0 0 0 {name=RG1 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 560 -30 0 0 {name=l22 lab=FB1}
 C {lab_pin.sym} 560 30 0 0 {name=l23 lab=FB2}
 C {lab_pin.sym} 540 0 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 640 0 0 0 {name=RG2 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 640 0 0 0 {name=RG2 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 640 -30 0 0 {name=l25 lab=FB1}
 C {lab_pin.sym} 640 30 0 0 {name=l26 lab=FB2}
 C {lab_pin.sym} 620 0 0 0 {name=l27 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 720 0 0 0 {name=R2B1 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 720 0 0 0 {name=R2B1 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 -30 0 0 {name=l28 lab=FB2}
 C {lab_pin.sym} 720 30 0 0 {name=l29 lab=n2b_1}
 C {lab_pin.sym} 700 0 0 0 {name=l30 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=R2B2 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 800 0 0 0 {name=R2B2 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l31 lab=n2b_1}
 C {lab_pin.sym} 800 30 0 0 {name=l32 lab=n2b_2}
 C {lab_pin.sym} 780 0 0 0 {name=l33 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 880 0 0 0 {name=R2B3 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 880 0 0 0 {name=R2B3 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 880 -30 0 0 {name=l34 lab=n2b_2}
 C {lab_pin.sym} 880 30 0 0 {name=l35 lab=n2b_3}
 C {lab_pin.sym} 860 0 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 960 0 0 0 {name=R2B4 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 960 0 0 0 {name=R2B4 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 960 -30 0 0 {name=l37 lab=n2b_3}
 C {lab_pin.sym} 960 30 0 0 {name=l38 lab=n2b_4}
 C {lab_pin.sym} 940 0 0 0 {name=l39 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1040 0 0 0 {name=R2B5 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1040 0 0 0 {name=R2B5 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 -30 0 0 {name=l40 lab=n2b_4}
 C {lab_pin.sym} 1040 30 0 0 {name=l41 lab=n2b_5}
 C {lab_pin.sym} 1020 0 0 0 {name=l42 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1120 0 0 0 {name=R2B6 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1120 0 0 0 {name=R2B6 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1120 -30 0 0 {name=l43 lab=n2b_5}
 C {lab_pin.sym} 1120 30 0 0 {name=l44 lab=OUT2}
 C {lab_pin.sym} 1100 0 0 0 {name=l45 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RD2 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1200 0 0 0 {name=RD2 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 1200 30 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1180 0 0 0 {name=l48 lab=VSS}
@@ -101,16 +101,3 @@ C {lab_pin.sym} 480 230 0 0 {name=l62 lab=OUT2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 200 0 0 {name=CFB4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 560 170 0 0 {name=l63 lab=FB2}
 C {lab_pin.sym} 560 230 0 0 {name=l64 lab=OUT2}
-T {estimated wire load of each port net} 0 330 0 0 0.2 0.2 {}
-C {capa.sym} 0 400 0 0 {name=Cw_out1 value=20f m=1}
-C {lab_pin.sym} 0 370 0 0 {name=l65 lab=OUT1}
-C {lab_pin.sym} 0 430 0 0 {name=l66 lab=VSS}
-C {capa.sym} 80 400 0 0 {name=Cw_fb1 value=20f m=1}
-C {lab_pin.sym} 80 370 0 0 {name=l67 lab=FB1}
-C {lab_pin.sym} 80 430 0 0 {name=l68 lab=VSS}
-C {capa.sym} 160 400 0 0 {name=Cw_fb2 value=20f m=1}
-C {lab_pin.sym} 160 370 0 0 {name=l69 lab=FB2}
-C {lab_pin.sym} 160 430 0 0 {name=l70 lab=VSS}
-C {capa.sym} 240 400 0 0 {name=Cw_out2 value=20f m=1}
-C {lab_pin.sym} 240 370 0 0 {name=l71 lab=OUT2}
-C {lab_pin.sym} 240 430 0 0 {name=l72 lab=VSS}

@@ -9,9 +9,10 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 
-# one unit: 200 um2 keeps sigma near 0.15 % with its heads
-UNIT_W = 2
-UNIT_L = 100
+# one unit: 16.4 kohm at the 2.85 um width that the kit's layout generator draws; its 408 um2 keep sigma
+# near 0.1 % with its heads
+UNIT_MODEL = "res_high_po_2p85"
+UNIT_L = 143
 # Cf unit: a MiM plate of 30 um x 30 um, about 1.8 pF
 CAP_W = 30
 CAP_L = 30
@@ -50,8 +51,8 @@ class Sheet:
 
     def resistor(self, name, plus, minus, body="VSS"):
         x = self.x
-        self.lines.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} 0 0 0 "
-                          f"{{name={name} W={UNIT_W} L={UNIT_L} model=res_high_po spiceprefix=X mult=1}}")
+        self.lines.append(f"C {{sky130_fd_pr/{UNIT_MODEL}.sym}} {x} 0 0 0 "
+                          f"{{name={name} L={UNIT_L} model={UNIT_MODEL} spiceprefix=X mult=1}}")
         self.label(x, -30, plus)
         self.label(x, 30, minus)
         self.label(x - 20, 0, body)
@@ -104,10 +105,7 @@ def gain_network():
     for k in range(CF_UNITS):
         sheet.mim(f"CFB{k + 1}", "FB2", "OUT2")
 
-    sheet.x = 0
-    sheet.note("estimated wire load of each port net", 0, 330)
-    for net in ("OUT1", "FB1", "FB2", "OUT2"):
-        sheet.wire(net)
+    # no wire estimate: the drawn cell carries its own
     sheet.write(HERE / "gain_network.sch")
 
 

@@ -75,14 +75,14 @@ C {lab_pin.sym} 420 530 0 0 {name=l37 lab=TRIMN}
 C {lab_pin.sym} 380 500 0 0 {name=l38 lab=INN}
 C {lab_pin.sym} 420 470 0 0 {name=l39 lab=TAIL}
 C {lab_pin.sym} 420 500 0 0 {name=l40 lab=VDD}
-T {mirror load from the flicker sizing: W L 750 um2 for its 0.15 mV offset share, L=2 for the highest mirror pole} -60 910 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=M3 W=375 L=2 nf=8 mult=1 ad=54.375 as=67.96875 pd=377.32 ps=471.65 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {mirror load from the flicker sizing: W L 760 um2 for its 0.15 mV offset share, L=2 for the highest mirror pole} -60 910 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=M3 W=380 L=2 nf=8 mult=1 ad=55.1 as=68.875 pd=382.32 ps=477.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l41 lab=D3}
 C {lab_pin.sym} -20 1000 0 0 {name=l42 lab=TRIMN}
 C {lab_pin.sym} 20 1030 0 0 {name=l43 lab=S3}
 C {lab_pin.sym} 20 1000 0 0 {name=l44 lab=VSS}
 T {matched to M3} 340 910 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1000 0 0 {name=M4 W=375 L=2 nf=8 mult=1 ad=54.375 as=67.96875 pd=377.32 ps=471.65 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1000 0 0 {name=M4 W=380 L=2 nf=8 mult=1 ad=55.1 as=68.875 pd=382.32 ps=477.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 970 0 0 {name=l45 lab=D4}
 C {lab_pin.sym} 380 1000 0 0 {name=l46 lab=TRIMN}
 C {lab_pin.sym} 420 1030 0 0 {name=l47 lab=S4}
@@ -111,48 +111,48 @@ C {lab_pin.sym} 2020 970 0 0 {name=l61 lab=OUT}
 C {lab_pin.sym} 1980 1000 0 0 {name=l62 lab=TRIMP}
 C {lab_pin.sym} 2020 1030 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 2020 1000 0 0 {name=l64 lab=VSS}
-T {4.9 kohm from the flicker sizing: the largest drop that leaves M4 and M4C room at ff, W=6 for matching} -60 1410 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=R3 W=6 L=90 model=res_high_po spiceprefix=X mult=1}
+T {4.9 kohm from the flicker sizing: the largest drop that leaves M4 and M4C room at ff, the widest drawn res_high_po for matching} -60 1410 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 1500 0 0 {name=R3 L=86 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1470 0 0 {name=l65 lab=S3}
 C {lab_pin.sym} 0 1530 0 0 {name=l66 lab=VSS}
 C {lab_pin.sym} -20 1500 0 0 {name=l67 lab=VSS}
 T {matched to R3} 340 1410 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1500 0 0 {name=R4 W=6 L=90 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 400 1500 0 0 {name=R4 L=86 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1470 0 0 {name=l68 lab=S4}
 C {lab_pin.sym} 400 1530 0 0 {name=l69 lab=VSS}
 C {lab_pin.sym} 380 1500 0 0 {name=l70 lab=VSS}
 T {two units, 0.16 V below PB for the pfet cascodes} 740 1410 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1500 0 0 {name=RCT1 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 800 1500 0 0 {name=RCT1 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 1470 0 0 {name=l71 lab=PB}
 C {lab_pin.sym} 800 1530 0 0 {name=l72 lab=RCTM}
 C {lab_pin.sym} 780 1500 0 0 {name=l73 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1200 1500 0 0 {name=RCT2 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1200 1500 0 0 {name=RCT2 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1470 0 0 {name=l74 lab=RCTM}
 C {lab_pin.sym} 1200 1530 0 0 {name=l75 lab=IBIAS}
 C {lab_pin.sym} 1180 1500 0 0 {name=l76 lab=VSS}
 T {nulling resistor, 3 kohm} 1540 1410 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1500 0 0 {name=RZ W=2 L=17.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1600 1500 0 0 {name=RZ L=25 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 1470 0 0 {name=l77 lab=TRIMP}
 C {lab_pin.sym} 1600 1530 0 0 {name=l78 lab=CZ}
 C {lab_pin.sym} 1580 1500 0 0 {name=l79 lab=VSS}
 T {five units, 82 kohm: M4 and M4C each keep 0.13 V or more at ff, 125 C} -60 1910 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2000 0 0 {name=RCB1 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 0 2000 0 0 {name=RCB1 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1970 0 0 {name=l80 lab=SCB}
 C {lab_pin.sym} 0 2030 0 0 {name=l81 lab=RB1}
 C {lab_pin.sym} -20 2000 0 0 {name=l82 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 2000 0 0 {name=RCB2 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 400 2000 0 0 {name=RCB2 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1970 0 0 {name=l83 lab=RB1}
 C {lab_pin.sym} 400 2030 0 0 {name=l84 lab=RB2}
 C {lab_pin.sym} 380 2000 0 0 {name=l85 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 800 2000 0 0 {name=RCB3 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 800 2000 0 0 {name=RCB3 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 1970 0 0 {name=l86 lab=RB2}
 C {lab_pin.sym} 800 2030 0 0 {name=l87 lab=RB3}
 C {lab_pin.sym} 780 2000 0 0 {name=l88 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1200 2000 0 0 {name=RCB4 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1200 2000 0 0 {name=RCB4 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1970 0 0 {name=l89 lab=RB3}
 C {lab_pin.sym} 1200 2030 0 0 {name=l90 lab=RB4}
 C {lab_pin.sym} 1180 2000 0 0 {name=l91 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1600 2000 0 0 {name=RCB5 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1600 2000 0 0 {name=RCB5 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 1970 0 0 {name=l92 lab=RB4}
 C {lab_pin.sym} 1600 2030 0 0 {name=l93 lab=VSS}
 C {lab_pin.sym} 1580 2000 0 0 {name=l94 lab=VSS}
@@ -187,22 +187,3 @@ C {lab_pin.sym} 3200 2530 0 0 {name=l112 lab=OUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 2500 0 0 {name=CC9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3600 2470 0 0 {name=l113 lab=CZ}
 C {lab_pin.sym} 3600 2530 0 0 {name=l114 lab=OUT}
-T {estimated wire load of the long nets} -60 2910 0 0 0.15 0.15 {}
-C {capa.sym} 0 3000 0 0 {name=Cw_inp value=30f m=1}
-C {lab_pin.sym} 0 2970 0 0 {name=l115 lab=INP}
-C {lab_pin.sym} 0 3030 0 0 {name=l116 lab=VSS}
-C {capa.sym} 400 3000 0 0 {name=Cw_inn value=30f m=1}
-C {lab_pin.sym} 400 2970 0 0 {name=l117 lab=INN}
-C {lab_pin.sym} 400 3030 0 0 {name=l118 lab=VSS}
-C {capa.sym} 800 3000 0 0 {name=Cw_tail value=30f m=1}
-C {lab_pin.sym} 800 2970 0 0 {name=l119 lab=TAIL}
-C {lab_pin.sym} 800 3030 0 0 {name=l120 lab=VSS}
-C {capa.sym} 1200 3000 0 0 {name=Cw_trimp value=60f m=1}
-C {lab_pin.sym} 1200 2970 0 0 {name=l121 lab=TRIMP}
-C {lab_pin.sym} 1200 3030 0 0 {name=l122 lab=VSS}
-C {capa.sym} 1600 3000 0 0 {name=Cw_trimn value=60f m=1}
-C {lab_pin.sym} 1600 2970 0 0 {name=l123 lab=TRIMN}
-C {lab_pin.sym} 1600 3030 0 0 {name=l124 lab=VSS}
-C {capa.sym} 2000 3000 0 0 {name=Cw_out value=30f m=1}
-C {lab_pin.sym} 2000 2970 0 0 {name=l125 lab=OUT}
-C {lab_pin.sym} 2000 3030 0 0 {name=l126 lab=VSS}

@@ -71,8 +71,9 @@ SECOND_STAGE_GAIN_DB = 31.4
 SECOND_STAGE_GAIN_A2_DB = 23.3
 LOAD_OUTPUT_SHARE = 0.10
 
-# source resistors: width from their share of the load offset, length rounded down to the step
-RESISTOR_WIDTHS = (1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
+# source resistors: width from their share of the load offset, length rounded down to the step. Only the
+# widths that the kit's layout generator draws, each with a model of its own, are offered.
+RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 RESISTOR_LENGTH_STEP = 1.0
 RESISTOR_MIN_LENGTH = 5.0
 RESISTOR_OFFSET = 0.075e-3

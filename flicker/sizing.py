@@ -251,20 +251,26 @@ def degeneration(sample, input_sample, resistor):
     }
     current = load_current("ff")
     loop_gm = sample.gm + abs(sample.typical.gmbs)
+    fitted = None
     for width in budget.RESISTOR_WIDTHS:
 
-        # longest length on the step that keeps both headroom limits
+        # longest length on the step that keeps both headroom limits; a width too narrow for the minimum
+        # length gives way to the next
         lengths = {name: resistor.length_for(drop / current, width, budget.RESISTOR_CORNER["ff"], 125.0)
                    for name, drop in limits.items()}
         bound = min(lengths, key=lengths.get)
         length = budget.RESISTOR_LENGTH_STEP * math.floor(lengths[bound] / budget.RESISTOR_LENGTH_STEP + 1e-9)
         if length < budget.RESISTOR_MIN_LENGTH:
-            return None
+            continue
         hot = resistor.resistance(width, length, "nom", budget.TEMPERATURE)
+        fitted = (width, length, hot, bound)
         referral = loop_gm / (1 + loop_gm * hot) / input_sample.gm
         share = resistor.sigma_pair / math.sqrt(width * length) * budget.DESIGN_CURRENT * hot * referral
-        if share <= budget.RESISTOR_OFFSET or width == budget.RESISTOR_WIDTHS[-1]:
+        if share <= budget.RESISTOR_OFFSET:
             break
+    if fitted is None:
+        return None
+    width, length, hot, bound = fitted
     source = {
         "typical": budget.DESIGN_CURRENT * hot,
         "slow": load_current("ss") * resistor.resistance(width, length, budget.RESISTOR_CORNER["ss"], -40.0),

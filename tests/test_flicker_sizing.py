@@ -180,6 +180,17 @@ class DegenerationTest(unittest.TestCase):
         room = budget.VCM_LOW + 0.30 - budget.SATURATION_MARGIN
         self.assertLessEqual(self.drop(chosen) + load.vgs("fast", self.drop(chosen)), room + 1e-12)
 
+    def test_narrow_width_gives_way(self):
+        print("source resistor: a drawn width too narrow for the minimum length gives way to a wider one")
+        load = sample(375, 2, 400e-6, 1e-21, fast=point(500e-6, vgs=0.38, vdsat=0.07))
+        entry = sample(475, 6, 250e-6, 1e-21, fast=point(340e-6, vgs=0.54))
+        limit = budget.FIRST_STAGE_OUTPUT_FF - budget.CASCODE_VDS - budget.LOAD_VDS["ff"]
+        narrowest = RESISTOR.length_for(limit / load_current("ff"), budget.RESISTOR_WIDTHS[0], "low", 125.0)
+        self.assertLess(narrowest, budget.RESISTOR_MIN_LENGTH)
+        chosen = degeneration(load, entry, RESISTOR)
+        self.assertIn(chosen.width, budget.RESISTOR_WIDTHS[1:])
+        self.assertGreaterEqual(chosen.length, budget.RESISTOR_MIN_LENGTH)
+
     def test_no_room(self):
         print("source resistor: none when the diode side leaves no drop")
         load = sample(375, 2, 400e-6, 1e-21, fast=point(500e-6, vgs=0.60, vdsat=0.07))

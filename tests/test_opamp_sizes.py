@@ -48,6 +48,14 @@ def _attributes(text):
     return attributes
 
 
+def resistor_width(symbol, attributes):
+    """Drawn width of a poly resistor, from its W or from a fixed-width symbol such as res_high_po_5p73."""
+    fixed = re.search(r"_(\d+)p(\d+)\.sym$", symbol)
+    if fixed:
+        return float(f"{fixed.group(1)}.{fixed.group(2)}")
+    return float(attributes["W"])
+
+
 def placed(text):
     """Symbol, origin, rotation, mirror and attributes of every component line of an xschem schematic."""
     found = []
@@ -131,7 +139,8 @@ class OpampSizesTest(unittest.TestCase):
                 self.assertIn(name, self.devices, f"{name} is not in opamp_in.sch")
                 symbol, attributes = self.devices[name]
                 self.assertIn(sizes["device"], symbol, f"{name} is not a {sizes['device']}")
-                self.assertAlmostEqual(float(attributes["W"]), sizes["width_um"], places=6, msg=f"{name} W")
+                self.assertAlmostEqual(resistor_width(symbol, attributes), sizes["width_um"], places=6,
+                                       msg=f"{name} W")
                 self.assertAlmostEqual(float(attributes["L"]), sizes["length_um"], places=6, msg=f"{name} L")
                 self.assertEqual(float(attributes.get("mult", "1")), 1.0, f"{name} must keep mult=1")
 
@@ -166,6 +175,14 @@ class SchematicParserTest(unittest.TestCase):
         self.assertEqual(attributes["W"], "945")
         self.assertEqual(attributes["L"], "3")
         self.assertEqual(found[1][1]["lab"], "INP")
+
+    def test_reads_resistor_width(self):
+        print("opamp_in: a fixed-width resistor symbol gives its width, a generic one its W")
+        self.assertEqual(resistor_width("sky130_fd_pr/res_high_po_5p73.sym", {"L": "86"}), 5.73)
+        self.assertEqual(resistor_width("sky130_fd_pr/res_high_po_0p35.sym", {"L": "10"}), 0.35)
+        self.assertEqual(resistor_width("sky130_fd_pr/res_high_po.sym", {"W": "6", "L": "90"}), 6.0)
+        with self.assertRaises(KeyError):
+            resistor_width("sky130_fd_pr/res_high_po.sym", {"L": "90"})
 
     def test_reads_bulk_pin(self):
         print("opamp_in: the bulk net is read from the label on the bulk pin, and not for a rotated device")
