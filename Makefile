@@ -9,8 +9,10 @@ TYPICAL := tt_027C_1v80
 BENCHES := function noise offset gain ac cmrr supply loop startup trim
 BLOCK_BENCHES := $(basename $(notdir $(wildcard bench/block/*.sp)))
 CORNER ?= $(TYPICAL)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := opamp_in gain_network input_stage
 
-.PHONY: all deps netlists flicker test sim blocks headroom signoff check pending clean
+.PHONY: all deps netlists layout flicker test sim blocks headroom signoff check pending clean
 
 all: netlists flicker
 
@@ -25,6 +27,17 @@ build/xschem/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) -N $(@F) $<
 	@test -s $@
+
+# Magic layouts, each built in a folder of its own from its script
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@rm -rf build/layout/$* $@ && mkdir -p build/layout/$*
+	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; echo "layout: $* was not written"; exit 1; }
+	cp build/layout/$*/$*.gds $@
+
+build/layout/input_stage.gds: build/layout/opamp_in.gds build/layout/gain_network.gds
 
 # flicker coefficients and device sizing at 125 C
 flicker: deps

@@ -1,0 +1,64 @@
+# sicflicker layout procedures
+
+units microns
+snap internal
+
+# Every coordinate below is in um.
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# a port of the top cell, drawn and labelled on metal
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.4 $layer
+    port make
+}
+
+# place a kit PCell and return its centre; the generator puts the device's fixed box with its lower-left
+# corner at x y and draws the device about its own origin
+proc device {name kind x y args} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::$kind $name {*}$args
+    set fixed [cellname property [instance list celldef $name] FIXED_BBOX]
+    return [list [expr {$x - [lindex $fixed 0]}] [expr {$y - [lindex $fixed 1]}]]
+}
+
+# contacts between two routing layers over one rectangle, with the layers between
+set ::stack {locali metal1 metal2 metal3 metal4 metal5}
+set ::cut {locali viali metal1 via1 metal2 via2 metal3 via3 metal4 via4}
+proc via {from to x1 y1 x2 y2} {
+    set low [lsearch $::stack $from]
+    set high [lsearch $::stack $to]
+    if {$low < 0 || $high < 0 || $low >= $high} {
+        error "via: no stack from $from to $to"
+    }
+    # each layer overhangs the cuts by 0.1 um on every side, for the enclosure rules
+    for {set level $low} {$level <= $high} {incr level} {
+        rect [lindex $::stack $level] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        set layer [lindex $::stack $level]
+        rect [dict get $::cut $layer] $x1 $y1 $x2 $y2
+    }
+}
+
+# a straight wire of one width from point to point, horizontal or vertical
+proc wire {layer width x1 y1 x2 y2} {
+    set half [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $half}] [expr {$x1 + $half}] [expr {max($y1, $y2) + $half}]
+    } elseif {$y1 == $y2} {
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
+    } else {
+        error "wire: $x1 $y1 to $x2 $y2 is not straight"
+    }
+}
+
+# write the cell and its generated devices, and its GDS
+proc finish {cell} {
+    select top cell
+    writeall force
+    gds write $cell.gds
+}
