@@ -1,6 +1,7 @@
 # sicflicker
 SHELL := bash
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias opamp_in opamp_out gain_network diff_network trim_dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -12,7 +13,7 @@ CORNER ?= $(TYPICAL)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := opamp_in gain_network input_stage
 
-.PHONY: all deps netlists layout flicker test sim blocks headroom signoff check pending clean
+.PHONY: all deps netlists layout picture flicker test sim blocks headroom crossings signoff check pending clean
 
 all: netlists flicker
 
@@ -39,6 +40,15 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 
 build/layout/input_stage.gds: build/layout/opamp_in.gds build/layout/gain_network.gds
 
+# LVS source of the drawn input stage: its SPICE level without the wire estimates
+build/lvs/input_stage.spice: spice/input_stage.spice
+	@mkdir -p $(@D)
+	{ echo "* written by make from spice/input_stage.spice, wire estimates left out"; grep -v -e '^Cw' -e '^\* wire estimates' $<; } > $@
+
+# picture of the drawn input stage for the documents
+picture: build/layout/input_stage.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/input_stage.png --width 900
+
 # flicker coefficients and device sizing at 125 C
 flicker: deps
 	$(PYTHON) -m flicker all --out build/flicker
@@ -59,14 +69,30 @@ blocks: netlists
 headroom: netlists
 	signoff sim signoff/sicflicker.toml headroom --corner ss_n40C_1v70,ff_125C_1v90 --samples 0 --out build/headroom
 
+# shortest bench of each block, and the whole circuit at both ends of the common mode, at the
+# crossings on the schematics. Every bench runs, and the target fails at the end if one did.
+CROSSINGS := ss_n40C_1v70,ff_125C_1v70_rclow,ss_n40C_1v70_rclow,ff_125C_1v90_rchigh
+CROSSING_BENCHES := bias_op opamp_in_dc opamp_out_dc trim_dac_noise
+
+crossings: netlists
+	@status=0; \
+	echo "crossings: block benches at $(CROSSINGS)"; \
+	signoff sim bench/block/blocks.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --schematic --samples 0 -j 3 --out build/crossings/blocks || status=1; \
+	echo "crossings: function, loop and headroom at vcm 0.4 and 0.65 V"; \
+	signoff sim bench/block/blocks.toml function loop headroom --corner $(CROSSINGS) --at vcm=0.4,0.65 --schematic --samples 0 -j 3 --out build/crossings/whole || status=1; \
+	echo "crossings: cmrr over the input common-mode range"; \
+	signoff sim bench/block/blocks.toml cmrr --corner $(CROSSINGS) --schematic --samples 0 -j 3 --out build/crossings/cmrr || status=1; \
+	if [ $$status -ne 0 ]; then echo "crossings: a bench failed, see build/crossings"; fi; \
+	exit $$status
+
 # every configuration, whole
-signoff: netlists
+signoff: netlists layout build/lvs/input_stage.spice
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
 	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'
 
-check: netlists flicker test signoff pending
+check: netlists layout flicker test signoff pending
 
 clean:
 	rm -rf build

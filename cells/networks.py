@@ -88,14 +88,16 @@ def gain_network():
     sheet = Sheet("gain_network: R2a = 6 u, Rg = u/2, R2b = 6 u, Cf across each R2 (typed out by networks.py)")
     sheet.pins([("iopin", "OUT1"), ("iopin", "FB1"), ("iopin", "FB2"), ("iopin", "OUT2"), ("iopin", "VSS")])
 
-    # end dummies
+    # two end dummies on each side: the row of 18 units is as wide as the Cf columns above it
     sheet.resistor("RD1", "VSS", "VSS")
+    sheet.resistor("RD2", "VSS", "VSS")
     series(sheet, "2A", "OUT1", "FB1", 6)
     sheet.note("Rg, two units in parallel: 8 kohm keeps its thermal noise under 0.5 uVrms", sheet.x, -80)
     sheet.resistor("RG1", "FB1", "FB2")
     sheet.resistor("RG2", "FB1", "FB2")
     series(sheet, "2B", "FB2", "OUT2", 6)
-    sheet.resistor("RD2", "VSS", "VSS")
+    sheet.resistor("RD3", "VSS", "VSS")
+    sheet.resistor("RD4", "VSS", "VSS")
 
     # Cf at least twice the FB capacitance, R2 Cf corner above 150 kHz
     sheet.x = 0

@@ -22,7 +22,8 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PB}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
 T {cascode replica, gives MB the Vds of MT} 340 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MBC W=200 L=4 nf=1 mult=1 ad=58 as=58 pd=400.58 ps=400.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {100 um fingers, the height of the layout row} 340 -75 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MBC W=200 L=4 nf=2 mult=1 ad=29 as=58 pd=200.58 ps=401.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l5 lab=PB}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 420 -30 0 0 {name=l7 lab=XB}
@@ -34,7 +35,8 @@ C {lab_pin.sym} 780 0 0 0 {name=l10 lab=PB}
 C {lab_pin.sym} 820 -30 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=VDD}
 T {tail cascode, L=4 keeps the tail flat over vcm} 1140 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MTC W=1600 L=4 nf=8 mult=1 ad=232 as=290 pd=1602.32 ps=2002.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {100 um fingers, drawn as four 4-finger cells for tap distance} 1140 -75 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MTC W=1600 L=4 nf=16 mult=1 ad=232 as=348 pd=1604.64 ps=2406.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l13 lab=TAIL}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=IBIAS}
 C {lab_pin.sym} 1220 -30 0 0 {name=l15 lab=T1}
@@ -46,7 +48,8 @@ C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=PB}
 C {lab_pin.sym} 1620 -30 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=VDD}
 T {cascode, source far above the R2 and R3 load} 1940 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M7C W=1200 L=4 nf=6 mult=1 ad=174 as=232 pd=1201.74 ps=1602.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {100 um fingers, drawn as two 6-finger cells for tap distance} 1940 -75 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M7C W=1200 L=4 nf=12 mult=1 ad=174 as=232 pd=1203.48 ps=1604.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 0 {name=l21 lab=OUT}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=IBIAS}
 C {lab_pin.sym} 2020 -30 0 0 {name=l23 lab=T7}
@@ -106,7 +109,8 @@ C {lab_pin.sym} 1580 1000 0 0 {name=l58 lab=VCN}
 C {lab_pin.sym} 1620 1030 0 0 {name=l59 lab=SCB}
 C {lab_pin.sym} 1620 1000 0 0 {name=l60 lab=VSS}
 T {second stage, Vgs close to the M3 diode voltage} 1940 910 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1000 0 0 {name=M6 W=160 L=4 nf=2 mult=1 ad=23.2 as=46.4 pd=160.58 ps=321.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {20 um fingers, to fit below the bias resistor string} 1940 925 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1000 0 0 {name=M6 W=160 L=4 nf=8 mult=1 ad=23.2 as=29 pd=162.32 ps=202.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 970 0 0 {name=l61 lab=OUT}
 C {lab_pin.sym} 1980 1000 0 0 {name=l62 lab=TRIMP}
 C {lab_pin.sym} 2020 1030 0 0 {name=l63 lab=VSS}

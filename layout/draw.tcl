@@ -58,6 +58,7 @@ proc wire {layer width x1 y1 x2 y2} {
 
 # write the cell and its generated devices, and its GDS
 proc finish {cell} {
+    catch {cellname delete (UNNAMED)}
     select top cell
     writeall force
     gds write $cell.gds
