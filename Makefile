@@ -8,7 +8,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_027C_1v80
 BENCHES := function noise offset gain ac cmrr supply loop startup trim
-BLOCK_BENCHES := $(basename $(notdir $(wildcard bench/block/*.sp)))
+# block benches of blocks.toml; the drawn blocks' own benches belong to signoff/input_stage.toml
+DRAWN_BENCHES := opamp_in_gain gain_network_ratio input_stage_gain
+BLOCK_BENCHES := $(filter-out $(DRAWN_BENCHES),$(basename $(notdir $(wildcard bench/block/*.sp))))
 CORNER ?= $(TYPICAL)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := opamp_in gain_network input_stage
@@ -69,8 +71,8 @@ blocks: netlists
 headroom: netlists
 	signoff sim signoff/sicflicker.toml headroom --corner ss_n40C_1v70,ff_125C_1v90 --samples 0 --out build/headroom
 
-# shortest bench of each block, and the whole circuit at both ends of the common mode, at the
-# crossings on the schematics. Every bench runs, and the target fails at the end if one did.
+# shortest bench of each block and the whole circuit's function, loop, headroom and cmrr benches
+# at the crossings, on the schematics. Every bench runs, and the target fails at the end if one did.
 CROSSINGS := ss_n40C_1v70,ff_125C_1v70_rclow,ss_n40C_1v70_rclow,ff_125C_1v90_rchigh
 CROSSING_BENCHES := bias_op opamp_in_dc opamp_out_dc trim_dac_noise
 

@@ -21,4 +21,14 @@ meas tran ripple pp output from=280u to=300u
 let gain_vv = (out_high-out_low)/(in_high-in_low)
 let ripple_mv = ripple*1e3
 print gain_vv ripple_mv out_low out_high
+
+* DC levels at zero input, for comparison with the loop bench's copy of the top netlist
+save v(xdut.out1) v(xdut.out2)
+alter vsp dc = 0
+alter vsn dc = 0
+op
+let dc_out1_v = v(xdut.out1)
+let dc_out2_v = v(xdut.out2)
+let dc_out_v = v(out)
+print dc_out1_v dc_out2_v dc_out_v
 .endc

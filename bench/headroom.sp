@@ -1,4 +1,4 @@
-* sicflicker headroom: tail and input-pair Vsd of A1, A2 and A3 at full scale
+* sicflicker headroom: tail and input-pair Vsd of A1, A2 and A3 at full scale, and the trim tails' margin
 .include fixture.spice
 Xdut vdd 0 inp inn ref out trim0 trim1 trim2 trim3 trim4 trim5 ina
 
@@ -32,6 +32,17 @@ foreach end 1 2
   let side2 = v(xdut.xa3.tail)-v(xdut.xa3.diode)
   let a3_pair = (side1+side2-abs(side1-side2))/2
   let a3_cm = (v(xdut.pos)+v(xdut.neg))/2
+
+  * trim tails: Vsd over Vdsat of MT and MTC, the lower of the two in both trim cells
+  let aux_tail = 1
+  foreach cell xtrim1 xtrim2
+    let vsd_mt = v(vdd)-v(xdut.{$cell}.xt)
+    let vsd_mtc = v(xdut.{$cell}.xt)-v(xdut.{$cell}.cs)
+    let margin_mt = vsd_mt-abs(@m.xdut.{$cell}.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let margin_mtc = vsd_mtc-abs(@m.xdut.{$cell}.xmtc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let aux_tail = (aux_tail+margin_mt-abs(aux_tail-margin_mt))/2
+    let aux_tail = (aux_tail+margin_mtc-abs(aux_tail-margin_mtc))/2
+  end
   set plot$end = $curplot
 end
 
@@ -43,7 +54,9 @@ let a3_tail_vsd_mv = 1e3*({$plot1}.a3_tail+{$plot2}.a3_tail-abs({$plot1}.a3_tail
 let a1_pair_vsd_mv = 1e3*({$plot1}.a1_pair+{$plot2}.a1_pair-abs({$plot1}.a1_pair-{$plot2}.a1_pair))/2
 let a2_pair_vsd_mv = 1e3*({$plot1}.a2_pair+{$plot2}.a2_pair-abs({$plot1}.a2_pair-{$plot2}.a2_pair))/2
 let a3_pair_vsd_mv = 1e3*({$plot1}.a3_pair+{$plot2}.a3_pair-abs({$plot1}.a3_pair-{$plot2}.a3_pair))/2
+let aux_tail_margin_mv = 1e3*({$plot1}.aux_tail+{$plot2}.aux_tail-abs({$plot1}.aux_tail-{$plot2}.aux_tail))/2
 let a3_cm_high_v = {$plot1}.a3_cm
 let a3_cm_low_v = {$plot2}.a3_cm
 print a1_tail_vsd_mv a2_tail_vsd_mv a3_tail_vsd_mv a1_pair_vsd_mv a2_pair_vsd_mv a3_pair_vsd_mv a3_cm_high_v a3_cm_low_v
+print aux_tail_margin_mv
 .endc

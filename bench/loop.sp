@@ -11,6 +11,14 @@ XBIAS vdd 0 ib_a1 ib_a2 ib_a3 ib_trim1 ib_trim2 bias
 XTRIM1 vdd 0 ref inp ib_trim1 trim0 trim1 trim2 trim3 trim4 trim5 trimp1 trimn1 trim_dac
 XTRIM2 vdd 0 ref inn ib_trim2 0 0 0 0 0 vdd trimp2 trimn2 trim_dac
 
+* wire estimates of input_stage and ina, which this copy must carry as well
+Cw_fb1 fb1 0 3f
+Cw_fb2 fb2 0 3f
+Cw_jog1 out1 0 3f
+Cw_jog2 out2 0 3f
+Cw_out1 out1 0 30f
+Cw_out2 out2 0 30f
+
 * probes: a series voltage and a shunt current into the load side
 Vprobe1 out1 a1 DC 0 AC 0
 Iprobe1 0 out1 DC 0 AC 0
@@ -22,6 +30,13 @@ Iprobe3 0 out DC 0 AC 0
 .control
 set num_threads=1
 save v(out1) v(out2) v(out) i(vprobe1) i(vprobe2) i(vprobe3)
+
+* DC levels, for comparison with the function bench, which builds the top from ina
+op
+let dc_out1_v = v(out1)
+let dc_out2_v = v(out2)
+let dc_out_v = v(out)
+print dc_out1_v dc_out2_v dc_out_v
 
 * modes: 1 breaks A1, 2 breaks A2, 3 breaks A1 and A2 together, 4 breaks A3
 foreach mode 1 2 3 4

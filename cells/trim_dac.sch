@@ -428,7 +428,7 @@ C {lab_pin.sym} 1200 1470 0 0 {name=l312 lab=LB4}
 C {lab_pin.sym} 1200 1530 0 0 {name=l313 lab=LB5}
 C {lab_pin.sym} 1180 1500 0 0 {name=l314 lab=VSS}
 T {attenuator: 1.25 u from each ladder and u/6 across the gates takes 1/28 of LA5 - LB5, 1.0 mV a code, 80 kohm at the gates} 0 1600 0 0 0.2 0.2 {}
-T {the gate resistors are split in halves, and their mid point CMREF sets the gates' common mode} 0 1640 0 0 0.2 0.2 {}
+T {the gate resistors are split in halves, and their mid point is VCM, A1's own input, so the aux gates sit at A1's gate voltage} 0 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1700 0 0 {name=RAP0 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1670 0 0 {name=l315 lab=LA5}
 C {lab_pin.sym} 0 1730 0 0 {name=l316 lab=XA}
@@ -471,50 +471,50 @@ C {lab_pin.sym} 1800 1730 0 0 {name=l343 lab=VTN}
 C {lab_pin.sym} 1780 1700 0 0 {name=l344 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 1900 0 0 {name=RPN1 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1870 0 0 {name=l345 lab=VTP}
-C {lab_pin.sym} 0 1930 0 0 {name=l346 lab=CMREF}
+C {lab_pin.sym} 0 1930 0 0 {name=l346 lab=VCM}
 C {lab_pin.sym} -20 1900 0 0 {name=l347 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 100 1900 0 0 {name=RPM1 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 100 1870 0 0 {name=l1001 lab=CMREF}
+C {lab_pin.sym} 100 1870 0 0 {name=l1001 lab=VCM}
 C {lab_pin.sym} 100 1930 0 0 {name=l1002 lab=VTN}
 C {lab_pin.sym} 80 1900 0 0 {name=l1003 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 200 1900 0 0 {name=RPN2 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 1870 0 0 {name=l348 lab=VTP}
-C {lab_pin.sym} 200 1930 0 0 {name=l349 lab=CMREF}
+C {lab_pin.sym} 200 1930 0 0 {name=l349 lab=VCM}
 C {lab_pin.sym} 180 1900 0 0 {name=l350 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 300 1900 0 0 {name=RPM2 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 1870 0 0 {name=l1004 lab=CMREF}
+C {lab_pin.sym} 300 1870 0 0 {name=l1004 lab=VCM}
 C {lab_pin.sym} 300 1930 0 0 {name=l1005 lab=VTN}
 C {lab_pin.sym} 280 1900 0 0 {name=l1006 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 400 1900 0 0 {name=RPN3 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1870 0 0 {name=l351 lab=VTP}
-C {lab_pin.sym} 400 1930 0 0 {name=l352 lab=CMREF}
+C {lab_pin.sym} 400 1930 0 0 {name=l352 lab=VCM}
 C {lab_pin.sym} 380 1900 0 0 {name=l353 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 500 1900 0 0 {name=RPM3 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 500 1870 0 0 {name=l1007 lab=CMREF}
+C {lab_pin.sym} 500 1870 0 0 {name=l1007 lab=VCM}
 C {lab_pin.sym} 500 1930 0 0 {name=l1008 lab=VTN}
 C {lab_pin.sym} 480 1900 0 0 {name=l1009 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 600 1900 0 0 {name=RPN4 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1870 0 0 {name=l354 lab=VTP}
-C {lab_pin.sym} 600 1930 0 0 {name=l355 lab=CMREF}
+C {lab_pin.sym} 600 1930 0 0 {name=l355 lab=VCM}
 C {lab_pin.sym} 580 1900 0 0 {name=l356 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 700 1900 0 0 {name=RPM4 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 700 1870 0 0 {name=l1010 lab=CMREF}
+C {lab_pin.sym} 700 1870 0 0 {name=l1010 lab=VCM}
 C {lab_pin.sym} 700 1930 0 0 {name=l1011 lab=VTN}
 C {lab_pin.sym} 680 1900 0 0 {name=l1012 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 800 1900 0 0 {name=RPN5 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 1870 0 0 {name=l357 lab=VTP}
-C {lab_pin.sym} 800 1930 0 0 {name=l358 lab=CMREF}
+C {lab_pin.sym} 800 1930 0 0 {name=l358 lab=VCM}
 C {lab_pin.sym} 780 1900 0 0 {name=l359 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 900 1900 0 0 {name=RPM5 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 1870 0 0 {name=l1013 lab=CMREF}
+C {lab_pin.sym} 900 1870 0 0 {name=l1013 lab=VCM}
 C {lab_pin.sym} 900 1930 0 0 {name=l1014 lab=VTN}
 C {lab_pin.sym} 880 1900 0 0 {name=l1015 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1000 1900 0 0 {name=RPN6 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 1870 0 0 {name=l360 lab=VTP}
-C {lab_pin.sym} 1000 1930 0 0 {name=l361 lab=CMREF}
+C {lab_pin.sym} 1000 1930 0 0 {name=l361 lab=VCM}
 C {lab_pin.sym} 980 1900 0 0 {name=l362 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1100 1900 0 0 {name=RPM6 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1100 1870 0 0 {name=l1016 lab=CMREF}
+C {lab_pin.sym} 1100 1870 0 0 {name=l1016 lab=VCM}
 C {lab_pin.sym} 1100 1930 0 0 {name=l1017 lab=VTN}
 C {lab_pin.sym} 1080 1900 0 0 {name=l1018 lab=VSS}
 T {aux pair: A1's input device over 10 at its L, so at its current density, well at VDD like A1's} 0 2100 0 0 0.2 0.2 {}
@@ -528,97 +528,28 @@ C {lab_pin.sym} 220 2230 0 0 {name=l367 lab=OUTN}
 C {lab_pin.sym} 180 2200 0 0 {name=l368 lab=VTN}
 C {lab_pin.sym} 220 2170 0 0 {name=l369 lab=CS}
 C {lab_pin.sym} 220 2200 0 0 {name=l370 lab=VDD}
-T {tail, 4 units against the diode's 5: 4 uA, A1's tail over 10; cascoded, since its source follows the input common mode} 400 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2200 0 0 {name=MT1 W=10 L=4 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 2230 0 0 {name=l371 lab=XT}
-C {lab_pin.sym} 380 2200 0 0 {name=l372 lab=PB}
-C {lab_pin.sym} 420 2170 0 0 {name=l373 lab=VDD}
-C {lab_pin.sym} 420 2200 0 0 {name=l374 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2350 0 0 {name=MTC1 W=10 L=4 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 2380 0 0 {name=l1019 lab=CS}
-C {lab_pin.sym} 380 2350 0 0 {name=l1020 lab=IBIAS}
-C {lab_pin.sym} 420 2320 0 0 {name=l1021 lab=XT}
-C {lab_pin.sym} 420 2350 0 0 {name=l1022 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2200 0 0 {name=MT2 W=10 L=4 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 2230 0 0 {name=l375 lab=XT}
-C {lab_pin.sym} 580 2200 0 0 {name=l376 lab=PB}
-C {lab_pin.sym} 620 2170 0 0 {name=l377 lab=VDD}
-C {lab_pin.sym} 620 2200 0 0 {name=l378 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2350 0 0 {name=MTC2 W=10 L=4 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 2380 0 0 {name=l1023 lab=CS}
-C {lab_pin.sym} 580 2350 0 0 {name=l1024 lab=IBIAS}
-C {lab_pin.sym} 620 2320 0 0 {name=l1025 lab=XT}
-C {lab_pin.sym} 620 2350 0 0 {name=l1026 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2200 0 0 {name=MT3 W=10 L=4 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 2230 0 0 {name=l379 lab=XT}
-C {lab_pin.sym} 780 2200 0 0 {name=l380 lab=PB}
-C {lab_pin.sym} 820 2170 0 0 {name=l381 lab=VDD}
-C {lab_pin.sym} 820 2200 0 0 {name=l382 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2350 0 0 {name=MTC3 W=10 L=4 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 2380 0 0 {name=l1027 lab=CS}
-C {lab_pin.sym} 780 2350 0 0 {name=l1028 lab=IBIAS}
-C {lab_pin.sym} 820 2320 0 0 {name=l1029 lab=XT}
-C {lab_pin.sym} 820 2350 0 0 {name=l1030 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2200 0 0 {name=MT4 W=10 L=4 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 2230 0 0 {name=l383 lab=XT}
-C {lab_pin.sym} 980 2200 0 0 {name=l384 lab=PB}
-C {lab_pin.sym} 1020 2170 0 0 {name=l385 lab=VDD}
-C {lab_pin.sym} 1020 2200 0 0 {name=l386 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2350 0 0 {name=MTC4 W=10 L=4 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 2380 0 0 {name=l1031 lab=CS}
-C {lab_pin.sym} 980 2350 0 0 {name=l1032 lab=IBIAS}
-C {lab_pin.sym} 1020 2320 0 0 {name=l1033 lab=XT}
-C {lab_pin.sym} 1020 2350 0 0 {name=l1034 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2200 0 0 {name=MD1 W=10 L=4 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 2230 0 0 {name=l387 lab=XD}
-C {lab_pin.sym} 1180 2200 0 0 {name=l388 lab=PB}
-C {lab_pin.sym} 1220 2170 0 0 {name=l389 lab=VDD}
-C {lab_pin.sym} 1220 2200 0 0 {name=l390 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2350 0 0 {name=MDC1 W=10 L=4 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 2380 0 0 {name=l1035 lab=PB}
-C {lab_pin.sym} 1180 2350 0 0 {name=l1036 lab=IBIAS}
-C {lab_pin.sym} 1220 2320 0 0 {name=l1037 lab=XD}
-C {lab_pin.sym} 1220 2350 0 0 {name=l1038 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 2200 0 0 {name=MD2 W=10 L=4 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 2230 0 0 {name=l391 lab=XD}
-C {lab_pin.sym} 1380 2200 0 0 {name=l392 lab=PB}
-C {lab_pin.sym} 1420 2170 0 0 {name=l393 lab=VDD}
-C {lab_pin.sym} 1420 2200 0 0 {name=l394 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 2350 0 0 {name=MDC2 W=10 L=4 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 2380 0 0 {name=l1039 lab=PB}
-C {lab_pin.sym} 1380 2350 0 0 {name=l1040 lab=IBIAS}
-C {lab_pin.sym} 1420 2320 0 0 {name=l1041 lab=XD}
-C {lab_pin.sym} 1420 2350 0 0 {name=l1042 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2200 0 0 {name=MD3 W=10 L=4 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 2230 0 0 {name=l395 lab=XD}
-C {lab_pin.sym} 1580 2200 0 0 {name=l396 lab=PB}
-C {lab_pin.sym} 1620 2170 0 0 {name=l397 lab=VDD}
-C {lab_pin.sym} 1620 2200 0 0 {name=l398 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2350 0 0 {name=MDC3 W=10 L=4 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 2380 0 0 {name=l1043 lab=PB}
-C {lab_pin.sym} 1580 2350 0 0 {name=l1044 lab=IBIAS}
-C {lab_pin.sym} 1620 2320 0 0 {name=l1045 lab=XD}
-C {lab_pin.sym} 1620 2350 0 0 {name=l1046 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 2200 0 0 {name=MD4 W=10 L=4 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 2230 0 0 {name=l399 lab=XD}
-C {lab_pin.sym} 1780 2200 0 0 {name=l400 lab=PB}
-C {lab_pin.sym} 1820 2170 0 0 {name=l401 lab=VDD}
-C {lab_pin.sym} 1820 2200 0 0 {name=l402 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 2350 0 0 {name=MDC4 W=10 L=4 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 2380 0 0 {name=l1047 lab=PB}
-C {lab_pin.sym} 1780 2350 0 0 {name=l1048 lab=IBIAS}
-C {lab_pin.sym} 1820 2320 0 0 {name=l1049 lab=XD}
-C {lab_pin.sym} 1820 2350 0 0 {name=l1050 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2200 0 0 {name=MD5 W=10 L=4 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 2230 0 0 {name=l403 lab=XD}
-C {lab_pin.sym} 1980 2200 0 0 {name=l404 lab=PB}
-C {lab_pin.sym} 2020 2170 0 0 {name=l405 lab=VDD}
-C {lab_pin.sym} 2020 2200 0 0 {name=l406 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2350 0 0 {name=MDC5 W=10 L=4 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 2380 0 0 {name=l1051 lab=PB}
-C {lab_pin.sym} 1980 2350 0 0 {name=l1052 lab=IBIAS}
-C {lab_pin.sym} 2020 2320 0 0 {name=l1053 lab=XD}
-C {lab_pin.sym} 2020 2350 0 0 {name=l1054 lab=VDD}
+T {tail: A1's tail over 10 with A1's devices, lengths and cascode, so that its current follows A1's as CS follows A1's TAIL} 400 2100 0 0 0.2 0.2 {}
+T {reference: A1's own at IBIAS, 5 uA} 1200 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2200 0 0 {name=MT W=80 L=2 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 2230 0 0 {name=l2001a lab=XT}
+C {lab_pin.sym} 380 2200 0 0 {name=l2001b lab=PB}
+C {lab_pin.sym} 420 2170 0 0 {name=l2001c lab=VDD}
+C {lab_pin.sym} 420 2200 0 0 {name=l2001d lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2350 0 0 {name=MTC W=160 L=4 nf=1 mult=1 ad=46.4 pd=320.58 as=46.4 ps=320.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 2380 0 0 {name=l2002a lab=CS}
+C {lab_pin.sym} 380 2350 0 0 {name=l2002b lab=IBIAS}
+C {lab_pin.sym} 420 2320 0 0 {name=l2002c lab=XT}
+C {lab_pin.sym} 420 2350 0 0 {name=l2002d lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2200 0 0 {name=MB W=100 L=2 nf=1 mult=1 ad=29 pd=200.58 as=29 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 2230 0 0 {name=l2003a lab=XD}
+C {lab_pin.sym} 1180 2200 0 0 {name=l2003b lab=PB}
+C {lab_pin.sym} 1220 2170 0 0 {name=l2003c lab=VDD}
+C {lab_pin.sym} 1220 2200 0 0 {name=l2003d lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2350 0 0 {name=MBC W=200 L=4 nf=1 mult=1 ad=58 pd=400.58 as=58 ps=400.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 2380 0 0 {name=l2004a lab=PB}
+C {lab_pin.sym} 1180 2350 0 0 {name=l2004b lab=IBIAS}
+C {lab_pin.sym} 1220 2320 0 0 {name=l2004c lab=XD}
+C {lab_pin.sym} 1220 2350 0 0 {name=l2004d lab=VDD}
 T {estimated wire load: REF runs past every switch, the gate nets cross the resistor array, the outputs run to A1} 0 2430 0 0 0.2 0.2 {}
 C {capa.sym} 0 2500 0 0 {name=Cw_ref value=30f m=1}
 C {lab_pin.sym} 0 2470 0 0 {name=l407 lab=REF}
@@ -635,80 +566,16 @@ C {lab_pin.sym} 600 2530 0 0 {name=l414 lab=VSS}
 C {capa.sym} 800 2500 0 0 {name=Cw_outn value=30f m=1}
 C {lab_pin.sym} 800 2470 0 0 {name=l415 lab=OUTN}
 C {lab_pin.sym} 800 2530 0 0 {name=l416 lab=VSS}
-T {cascode bias: two units drop about 160 mV at 5 uA and set the cascode gates at IBIAS} 2200 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 2200 0 0 {name=RC1 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2200 2170 0 0 {name=l1055 lab=PB}
-C {lab_pin.sym} 2200 2230 0 0 {name=l1056 lab=RC}
-C {lab_pin.sym} 2180 2200 0 0 {name=l1057 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2400 2200 0 0 {name=RC2 W=2 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2400 2170 0 0 {name=l1058 lab=RC}
-C {lab_pin.sym} 2400 2230 0 0 {name=l1059 lab=IBIAS}
-C {lab_pin.sym} 2380 2200 0 0 {name=l1060 lab=VSS}
-T {common-mode follower: MFP copies A1's source from VCM at A1's current density, MFN steps back down} 0 2700 0 0 0.2 0.2 {}
-T {so the aux pair's gates, sources and well-to-source voltage follow A1's as the input common mode moves} 0 2730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2850 0 0 {name=MF1 W=10 L=4 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2880 0 0 {name=l1061 lab=FX}
-C {lab_pin.sym} -20 2850 0 0 {name=l1062 lab=PB}
-C {lab_pin.sym} 20 2820 0 0 {name=l1063 lab=VDD}
-C {lab_pin.sym} 20 2850 0 0 {name=l1064 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 2850 0 0 {name=MF2 W=10 L=4 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 2880 0 0 {name=l1065 lab=FX}
-C {lab_pin.sym} 180 2850 0 0 {name=l1066 lab=PB}
-C {lab_pin.sym} 220 2820 0 0 {name=l1067 lab=VDD}
-C {lab_pin.sym} 220 2850 0 0 {name=l1068 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=MFC1 W=10 L=4 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3030 0 0 {name=l1069 lab=FP}
-C {lab_pin.sym} -20 3000 0 0 {name=l1070 lab=IBIAS}
-C {lab_pin.sym} 20 2970 0 0 {name=l1071 lab=FX}
-C {lab_pin.sym} 20 3000 0 0 {name=l1072 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 3000 0 0 {name=MFC2 W=10 L=4 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 3030 0 0 {name=l1073 lab=FP}
-C {lab_pin.sym} 180 3000 0 0 {name=l1074 lab=IBIAS}
-C {lab_pin.sym} 220 2970 0 0 {name=l1075 lab=FX}
-C {lab_pin.sym} 220 3000 0 0 {name=l1076 lab=VDD}
-T {MFP, 2 uA at one tenth of M1: its Vsg is A1's} 400 2780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2850 0 0 {name=MFP W=47.5 L=6 nf=1 mult=1 ad=13.775 pd=95.58 as=13.775 ps=95.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 2880 0 0 {name=l1077 lab=VSS}
-C {lab_pin.sym} 380 2850 0 0 {name=l1078 lab=VCM}
-C {lab_pin.sym} 420 2820 0 0 {name=l1079 lab=FP}
-C {lab_pin.sym} 420 2850 0 0 {name=l1080 lab=VDD}
-T {MFN, 3 uA: Vgs near MFP's Vsg, so CMREF sits within about 0.1 V of VCM} 600 2780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2850 0 0 {name=MFN W=4 L=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 2820 0 0 {name=l1081 lab=VDD}
-C {lab_pin.sym} 580 2850 0 0 {name=l1082 lab=FP}
-C {lab_pin.sym} 620 2880 0 0 {name=l1083 lab=CMREF}
-C {lab_pin.sym} 620 2850 0 0 {name=l1084 lab=VSS}
-T {CMREF sink, 3 uA from one pfet unit through an nfet mirror} 800 2780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2850 0 0 {name=MU1 W=10 L=4 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 2880 0 0 {name=l1085 lab=UX}
-C {lab_pin.sym} 780 2850 0 0 {name=l1086 lab=PB}
-C {lab_pin.sym} 820 2820 0 0 {name=l1087 lab=VDD}
-C {lab_pin.sym} 820 2850 0 0 {name=l1088 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 3000 0 0 {name=MUC1 W=10 L=4 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 3030 0 0 {name=l1089 lab=NB}
-C {lab_pin.sym} 780 3000 0 0 {name=l1090 lab=IBIAS}
-C {lab_pin.sym} 820 2970 0 0 {name=l1091 lab=UX}
-C {lab_pin.sym} 820 3000 0 0 {name=l1092 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2850 0 0 {name=MND W=2 L=4 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 2820 0 0 {name=l1093 lab=NB}
-C {lab_pin.sym} 980 2850 0 0 {name=l1094 lab=NB}
-C {lab_pin.sym} 1020 2880 0 0 {name=l1095 lab=VSS}
-C {lab_pin.sym} 1020 2850 0 0 {name=l1096 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2850 0 0 {name=MNS1 W=2 L=4 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 2820 0 0 {name=l1097 lab=CMREF}
-C {lab_pin.sym} 1180 2850 0 0 {name=l1098 lab=NB}
-C {lab_pin.sym} 1220 2880 0 0 {name=l1099 lab=VSS}
-C {lab_pin.sym} 1220 2850 0 0 {name=l1100 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 2850 0 0 {name=MNS2 W=2 L=4 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 2820 0 0 {name=l1101 lab=CMREF}
-C {lab_pin.sym} 1380 2850 0 0 {name=l1102 lab=NB}
-C {lab_pin.sym} 1420 2880 0 0 {name=l1103 lab=VSS}
-C {lab_pin.sym} 1420 2850 0 0 {name=l1104 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2850 0 0 {name=MNS3 W=2 L=4 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 2820 0 0 {name=l1105 lab=CMREF}
-C {lab_pin.sym} 1580 2850 0 0 {name=l1106 lab=NB}
-C {lab_pin.sym} 1620 2880 0 0 {name=l1107 lab=VSS}
-C {lab_pin.sym} 1620 2850 0 0 {name=l1108 lab=VSS}
-C {capa.sym} 1000 2500 0 0 {name=Cw_cmref value=20f m=1}
-C {lab_pin.sym} 1000 2470 0 0 {name=l1109 lab=CMREF}
-C {lab_pin.sym} 1000 2530 0 0 {name=l1110 lab=VSS}
+T {cascode bias: A1's two units and a quarter unit more, which balances the margins of MT and MTC over the resistor corners at ss, -40 C} 2200 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2200 2200 0 0 {name=RC1 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 2170 0 0 {name=l2005a lab=PB}
+C {lab_pin.sym} 2200 2230 0 0 {name=l2005b lab=RC}
+C {lab_pin.sym} 2180 2200 0 0 {name=l2005c lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2400 2200 0 0 {name=RC2 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 2170 0 0 {name=l2006a lab=RC}
+C {lab_pin.sym} 2400 2230 0 0 {name=l2006b lab=RCH}
+C {lab_pin.sym} 2380 2200 0 0 {name=l2006c lab=VSS}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2600 2200 0 0 {name=RC3 L=36 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {lab_pin.sym} 2600 2170 0 0 {name=l2007a lab=RCH}
+C {lab_pin.sym} 2600 2230 0 0 {name=l2007b lab=IBIAS}
+C {lab_pin.sym} 2580 2200 0 0 {name=l2007c lab=VSS}

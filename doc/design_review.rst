@@ -6,8 +6,9 @@ the plan, each hunting one kind of failure (ordinary operation, limits and mode 
 A second reading of the plan added two cases (R1 and R2 below). Each finding is kept here with its
 failing case, its severity, the fix, and the test or run that covers it.
 
-Unless a line says otherwise, every figure is from the schematic (no layout exists) and from
-``signoff sim signoff/sicflicker.toml`` runs of 2026-12-24 on the specification's corners:
+Unless a line says otherwise, the figures of the first two tables are from the schematic, before
+the input stage was drawn, and from ``signoff sim signoff/sicflicker.toml`` runs of 2026-12-24 on
+the specification's corners:
 tt_027C_1v80 at vcm 0.6 V, ss_n40C_1v70 at vcm 0.65 V and ff_125C_1v90 at vcm 0.4 V, so the ss and
 ff corners are also the two headroom crossings. "30 samples" means the fixed-seed mismatch run of
 30 samples at each of the three corners. Block figures come from ``make blocks`` (the leaf cell
@@ -140,8 +141,9 @@ Cases of the second reading
        cmrr_trim_term.
      - Shown on a prototype with the auxiliary gates at a fixed level: trimmed CMRR fell by up to
        26 dB (doc/failures.rst). After the fix, over 30 samples: cmrr_trim_term worst
-       -13.5 uV (ss), met, with codes 19 to 42. At codes 0 and 63 the term is still about
-       35 uV (C1 below), so the case is open for corrections beyond about 1.5 mV; the cmrr row at the trimmed code worst 79.2 dB (ff), met. A1's tail
+       -13.5 uV (ss), met, with codes 19 to 42, and the cmrr row at the trimmed code worst
+       79.2 dB (ff), met. At codes 0 and 63 the term was still about 35 uV (C1 below) until the
+       trim cell's third cut, and the own row cmrr_trim_term_ends now holds it there. A1's tail
        current changes by 0.086, 0.26 and 0.12 % (tt, ss, ff) over vcm 0.4 to 0.65 V on
        block bench opamp_in_dc.
 
@@ -171,10 +173,12 @@ budget overruns were shown.
        at codes 0 and 63 the trim term is about 35 uV at ss and 32 uV at ff over vcm 0.4 to
        0.65 V, against the 15 uV budget.
      - low
-     - None yet. Tying the followers' bodies to their sources cut the term at ss to about 4 uV
-       and raised it at ff to about 43 uV (doc/failures.rst). Open, and listed.
-     - Whole circuit at codes 0, 32 and 63, ss and ff, by decks kept outside the project. The own row
-       cmrr_trim_term covers the 30 samples, whose codes lie within 19 to 42.
+     - Tying the followers' bodies to their sources cut the term at ss to about 4 uV and raised
+       it at ff to about 43 uV. The third cut removes the follower: the auxiliary gates sit at
+       A1's own input (VCM) and the auxiliary tail copies A1's at a tenth (doc/failures.rst).
+     - Own row cmrr_trim_term_ends (bench trim_ends, whole circuit at codes 0, 32 and 63, no
+       mismatch, schematic, 2026-12-25): -7.1/+6.9 (tt), -11.3/+10.9 (ss), -3.7/+4.2 uV (ff),
+       met. cmrr_trim_term over 30 samples at ss after the change: -2.3 to +2.8 uV.
    * - C2
      - The two auxiliary pairs (47.5/6) add about 89 uV sigma each at the inputs, 127 uV
        together, against the plan's 0.1 mV for trim_dac, A3 and bias together. The total sigma
@@ -187,11 +191,11 @@ budget overruns were shown.
      - Each trim_dac draws about 15 uA, so the supply current at tt is 282.6 uA against the
        plan's 253 uA.
      - low
-     - None in this cut; the trim_dac's diode and the CMREF sink can be scaled down.
-     - supply row at tt: 282.6 uA of 300 uA, met.
+     - The third cut of the trim cell drops the follower and its CMREF sink.
+     - supply row at tt: 282.6 uA of 300 uA before, 270.9 uA after the change (schematic), met.
 
 No fault was found in the headroom of the new devices at ss and ff (the auxiliary
-tail is saturated at ss by only 13 to 16 mV), the trim range at 27 C (-3.11 to +3.02 mV at
+tail was saturated at ss by only 13 to 16 mV, which D1 below mends), the trim range at 27 C (-3.11 to +3.02 mV at
 every process corner), the step (95 to 98 uV), the code-32 zero (about 2 uV at the input), the
 trim_dac's noise (0.27 uVrms at ff), the follower's response (no peaking) and a power-up with
 code 0 applied. Code changes in transient, a floating TRIM pin, REF source impedance and the
@@ -200,10 +204,275 @@ n-well's supply rejection were not looked at.
 Crossings
 ---------
 
-The whole circuit was also run once, without mismatch, at ff, 125 C and 1.7 V (vcm 0.4 V, and
-0.65 V for the function row): gain 99.74 and 99.65 V/V, noise 1.72 uVrms, bandwidth 87.1 kHz,
-pm_a1 and pm_a2 73.3 degrees, pm_a3 64.1 degrees, A1 pair Vsd 379 mV, A3 pair Vsd 367 mV, CMRR
-87.6 dB at code 32, bias settled before the ramp ended. Each block's shortest bench has not yet
-been run at the crossings, nor have the passives been taken to the corner opposite the
-transistors' (slow transistors with low resistors and capacitors, and the reverse). That step
-stands in the open items.
+Each block's shortest bench and the whole circuit were run once at the four crossings that the
+specification's ranges allow, without mismatch, on the schematic, by ``make crossings``
+(``signoff sim bench/block/blocks.toml``, runs in build/crossings). The block benches take the
+corner's own vcm. The function, loop and headroom benches run at vcm 0.4 and 0.65 V, and the
+table gives the lower figure of the two. The cmrr bench sweeps vcm itself and runs at code 32.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temp.
+     - R and C
+     - vcm
+   * - ss_n40C_1v70 (slow and cold)
+     - ss
+     - 1.7 V
+     - -40 C
+     - high
+     - 0.65 V
+   * - ff_125C_1v70_rclow (fast and hot at low supply)
+     - ff
+     - 1.7 V
+     - 125 C
+     - low
+     - 0.4 V
+   * - ss_n40C_1v70_rclow (passives against transistors)
+     - ss
+     - 1.7 V
+     - -40 C
+     - low
+     - 0.65 V
+   * - ff_125C_1v90_rchigh (passives against transistors)
+     - ff
+     - 1.9 V
+     - 125 C
+     - high
+     - 0.4 V
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 9 14 20
+
+   * - Bench and figure
+     - ss_n40C_1v70
+     - ff_125C_1v70_rclow
+     - ss_n40C_1v70_rclow
+     - ff_125C_1v90_rchigh
+     - Limit
+     - Status
+   * - function: gain_vv at vcm 0.4 / 0.65 V
+     - 99.570 / 99.578
+     - 99.736 / 99.650
+     - 99.602 / 99.614
+     - 99.658 / 99.638
+     - 99 to 101 V/V (function row)
+     - met
+   * - loop: pm_a1 and pm_a2 (deg)
+     - 76.5
+     - 72.6
+     - 71.7
+     - 78.6
+     - at least 55 (pm_a1, pm_a2)
+     - met
+   * - loop: pm_a3 (deg)
+     - 68.7
+     - 61.2
+     - 64.4
+     - 65.8
+     - at least 55 (pm_a3)
+     - met
+   * - cmrr: cmrr_db at code 32, no mismatch
+     - 109.1
+     - 87.6
+     - 108.2
+     - 93.0
+     - at least 76 dB (cmrr)
+     - met without mismatch; the 30-sample row was not run at the crossings
+   * - headroom: a1_tail_vsd_mv / a1_pair_vsd_mv
+     - 262 / 649
+     - 578 / 379
+     - 245 / 644
+     - 772 / 414
+     - 150 mV (plan)
+     - met
+   * - headroom: a3_tail_vsd_mv / a3_pair_vsd_mv
+     - 190 / 656
+     - 505 / 367
+     - 173 / 649
+     - 698 / 405
+     - 150 mV (plan)
+     - met
+   * - headroom: aux_tail_margin_mv (trim tails, Vsd over Vdsat)
+     - 66.4
+     - 82.2
+     - 57.4
+     - 82.1
+     - 50 mV (review)
+     - met without mismatch. Over 30 samples 58.0 to 71.7 mV at ss_n40C_1v70 (met) and 45.7 to
+       64.2 mV at ss_n40C_1v70_rclow (missed by 4.3 mV)
+   * - bias_op: i_a1_op_ua (uA)
+     - 3.41
+     - 7.37
+     - 4.98
+     - 5.09
+     - running state
+     - works, start-up node X below 0.5 uV
+   * - opamp_in_dc: cmrr_a1_db, A1 alone
+     - 95.1
+     - 88.0
+     - 104.1
+     - 76.8
+     - 92 dB with mismatch (plan)
+     - missed at both ff crossings, by 15.2 dB at ff_125C_1v90_rchigh; open
+   * - opamp_in_dc: gain_error_pct, input stage
+     - -0.25
+     - -0.57
+     - -0.34
+     - -0.37
+     -
+     -
+   * - opamp_in_dc: vsd_tail_min_mv / vsd_pair_min_mv
+     - 248 / 629
+     - 609 / 446
+     - 248 / 661
+     - 777 / 441
+     - 150 mV (plan)
+     - met
+   * - opamp_out_dc: cmrr_a3_db, A3 on the difference network
+     - 75.9
+     - 67.4
+     - 78.6
+     - 65.0
+     -
+     - 93 dB or more at the input with A1 and A2's gain of 25
+   * - opamp_out_dc: output range (V), error from the mid-scale slope
+     - 0.378 to 1.418
+     - 0.377 to 1.418
+     - 0.378 to 1.418
+     - 0.377 to 1.417
+     - REF +-0.5 V
+     - met, error at most 0.05 mV
+   * - trim_dac_noise: vn_uvrms at A1's input
+     - 0.220
+     - 0.273
+     - 0.213
+     - 0.285
+     -
+     -
+
+The whole circuit works at every crossing, and every row that was run holds there. Two figures
+miss a budget that is not a row. A1's own CMRR (block bench opamp_in_dc, no mismatch) falls from
+92.4 dB at ff_125C_1v90 to 76.8 dB at ff_125C_1v90_rchigh and 88.0 dB at ff_125C_1v70_rclow,
+against the plan's 92 dB with mismatch. A1 and A2 lose it alike, so the whole circuit still reads
+93.0 and 87.6 dB there without mismatch. The cmrr row's 30 samples, each at its own trimmed code,
+were then run at both (``signoff sim bench/block/blocks.toml cmrr --samples 30 --schematic``):
+worst 84.6 dB at ff_125C_1v90_rchigh and 79.5 dB at ff_125C_1v70_rclow, both above 76 dB, with
+cmrr_trim_term within -1.1 to +1.3 uV. The trim tails keep 57.4 mV over Vdsat at ss_n40C_1v70_rclow without mismatch and
+45.7 mV in the worst of 30 samples (``signoff sim bench/block/blocks.toml headroom --corner
+ss_n40C_1v70_rclow --samples 30``), where the review asked for 50 mV. Low resistors raise the
+bias current and the cascode drop, so MTC rather than MT is the device at the edge there, and the
+two devices share about 125 mV above their Vdsat's at that corner. That case stands in the open
+items. The noise, offset, gain and trim rows were not run at the crossings.
+
+Repairs of the first cut
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 26 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figure
+   * - D1
+     - The auxiliary trim pair's tail kept only 13 to 16 mV between Vsd and Vdsat at ss, -40 C,
+       1.7 V, vcm 0.65 V over 30 samples.
+     - medium
+     - The auxiliary tail is A1's tail over ten (pfet_01v8_lvt at A1's lengths, with a copy of A1's
+       reference) under 2.25 units of cascode bias, and the pair's gates sit at VCM.
+     - headroom deck, aux_tail_margin_mv, 30 samples at ss_n40C_1v70 (schematic): 58.0 to
+       71.7 mV, against the 50 mV asked. At the crossing with low resistors 45.7 mV (open).
+   * - D2
+     - bench/loop.sp assembles the cells by hand, a second copy of the top netlist, which could
+       drift from ina.
+     - low
+     - The loop and function benches print the DC levels of OUT1, OUT2 and OUT at zero input. The
+       loop deck carries the same wire estimates as input_stage and ina.
+     - Schematic, no mismatch, 2026-12-25: OUT1, OUT2, OUT agree to better than 1e-10 V at every
+       corner (0.599672 / 0.599671 / 0.897816 V at tt, 0.649678 / 0.649677 / 0.898213 V at ss,
+       0.399645 / 0.399643 / 0.896107 V at ff).
+   * - D3
+     - Magic's generator draws res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um, and the
+       first cut used W 2 and W 6.
+     - medium
+     - opamp_in, gain_network and diff_network moved to res_high_po_2p85 (unit L 143, 16.4 kohm;
+       RZ L 25) and res_high_po_5p73 (R3, R4 L 86), unit counts kept. The sizing step offers
+       only drawn widths, which set the loads at 380 um.
+     - Every row re-run by CI on the new netlists; LVS of the drawn cells matches the
+       schematics' resistors by name.
+
+Drawn input stage
+-----------------
+
+opamp_in, gain_network and input_stage are drawn in Magic by layout/*.tcl (``make layout``) and
+checked by ``signoff run signoff/input_stage.toml``: zero DRC errors in the KLayout deck and in
+Magic's full rules, and an LVS match, for each of the three. The input stage is 631.3 um by
+183.0 um, 115530 um2 (input_stage.area_um2), with opamp_in at 49959 um2 and gain_network at
+10287 um2. In signoff/sicflicker.toml opamp_in and gain_network are simulated from their layout,
+extracted with capacitance, so every row of the specification, noise included, is judged with the
+input stage extracted. The other cells stay schematic.
+
+A1's input pair is a cross-coupled quad of five-finger cells with a dummy column at both ends of
+both rows, in one n-well on VDD. The load mirror is interleaved ABBAABBA with end dummies, and each
+degeneration resistor is split into two series halves laid ABBA with dummy resistors at both ends.
+The Miller capacitor lies over the pfet row. The gain network is one row of 18 units (two dummies
+at each end, R2a, Rg, R2b), mirror-symmetric about Rg, with Cfa and Cfb over the resistors. A2 is
+A1 flipped left to right on the other side of the network.
+
+The figures below compare the extracted input stage with its schematic, both from
+``signoff sim signoff/sicflicker.toml`` runs of 2026-12-25 (with and without --schematic), the
+offset over 30 samples and the others without mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure, schematic / extracted
+     - tt_027C_1v80
+     - ss_n40C_1v70
+     - ff_125C_1v90
+   * - Offset sigma, 30 samples (mV)
+     - 0.526 / 0.460
+     - 0.527 / 0.459
+     - 0.526 / 0.463
+   * - Input noise, 0.1 Hz to 1 kHz (uVrms)
+     - 1.558 / 1.549
+     - 1.427 / 1.419
+     - 1.700 / 1.690
+   * - Bandwidth into 10 pF (kHz)
+     - 67.9 / 65.0
+     - 54.0 / 51.9
+     - 89.4 / 85.0
+   * - pm_a1 and pm_a2, common-mode break (deg)
+     - 75.2 / 74.3
+     - 76.5 / 75.6
+     - 73.6 / 72.6
+   * - pm_a3 (deg)
+     - 66.0 / 66.0
+     - 68.9 / 68.9
+     - 61.0 / 60.9
+
+Only the offset sigma moves by more than 10 %. The extracted cell draws threshold mismatch for
+each finger (the quad alone has 20 devices where the schematic has two), so the same seeds give
+other samples, and a sigma estimated from 30 samples scatters by about 13 %. Two more seeds at tt
+read 0.361 and 0.423 mV on the schematic and 0.550 and 0.427 mV extracted, so the two views agree
+within that scatter (about 0.44 and 0.48 mV over 90 samples each). The bandwidth falls by 4 to 5 %
+because the wiring adds about 0.85 pF from OUT to CZ, 5 % of the Miller capacitor, and lowers A1's
+and A2's GBW (2.33 to 2.22 MHz at tt on block bench opamp_in_loop). The same capacitance and
+276 fF on the diode node TRIMN lower the mirror pole by about 10 % (6.54 to 5.91 MHz at tt), to
+2.44 to 2.66 times the GBW, and cost about one degree of margin.
+
+The drawn blocks have rows of their own in signoff/input_stage.toml, from block benches on the
+extracted cells with ideal bias sinks and loads: opamp_in's open-loop gain at 1 Hz on an 80 kohm
+and 7 pF load (82.5, 83.9 and 78.7 dB at tt, ss and ff), the gain network's ratio over 30 samples
+(24.965 to 25.043) and the input stage's differential gain (24.87 to 24.93 V/V). The analog
+configuration also plants a layout fault, one diagonal of A1's quad wired to the TRIMP track
+instead of TRIMN (tests/faults/quad_drain_swapped.patch), which LVS catches.

@@ -158,3 +158,84 @@ Common-mode step read as a margin
    the output common mode and read 29 degrees. The overshoot is R2 || Cf against the capacitance
    at FB, a closed-loop zero, and the output then settles without ringing. The bench now reports
    the swing back below the final value against the overshoot, which is what ringing would show.
+
+Trim DAC, second cut
+--------------------
+
+Aux tail at the triode edge
+   The aux pair's tail was four pfet_01v8 units (W 10, L 4) under a two-unit cascode bias, and the
+   common-mode follower held the pair's source about 50 mV above A1's. At ss, -40 C, 1.7 V and vcm
+   0.65 V the lower tail device kept only 13 to 16 mV between Vsd and Vdsat over 30 samples. The
+   tail is now A1's tail over 10 (pfet_01v8_lvt at A1's lengths and density, with a copy of A1's
+   reference) under two and a quarter units of cascode bias, and the aux gates sit at VCM. The
+   headroom deck reads 58 to 72 mV there over 30 samples (aux_tail_margin_mv). With low resistors at
+   the same corner the worst of 30 samples is 45.7 mV, and that case stays open.
+
+Trim term at the ends of the code range, third attempt
+   The correction is set by the ratio of the aux pair's gm to A1's, and in weak inversion both scale
+   with 1/n, the slope factor that the well-to-source voltage sets. Over vcm 0.4 to 0.65 V A1's
+   source moved by 0.83 of the common mode, the follower's output by 0.69 and the aux source by
+   0.55, and the follower's level shift had opposite signs at ss and ff (+50 to +130 mV against -80
+   to -160 mV), so the two slope factors drifted apart at every corner. The follower is removed. The
+   gate resistors' midpoint is tied to VCM, A1's own input, so the aux pair sits at A1's gate
+   voltage and its source within 9 mV of A1's TAIL, and the aux tail copies A1's, so that the two
+   tail currents also change alike. On the whole circuit at codes 0 and 63 against code 32
+   (schematic, no mismatch, a deck kept outside the project that repeats the cmrr bench's measure at
+   fixed codes) the term went from -33.2/+32.3, -35.9/+35.0 and -32.2/+31.9 uV to -7.1/+6.9,
+   -11.3/+10.9 and -3.7/+4.2 uV (tt, ss, ff), within the 15 uV budget. The VCM pin now carries the
+   ladders' common-mode current, the same at INP and INN: each trim cell takes up to 0.37 uA from
+   its input at vcm 0.65 V and returns up to 0.09 uA at 0.4 V. The rest of the term comes from the
+   aux pair's compression at 32 mV of gate difference, which also moves with n. A pair twice as wide
+   at half the gate step read +-4 uV at ss, and it was not taken because it doubles the aux current
+   and the aux pairs' share of the offset.
+
+Layout
+------
+
+Resistor widths the generator cannot draw
+   The first cut used res_high_po at W 2 and W 6. Magic's generator draws res_high_po only at
+   0.35, 0.69, 1.41, 2.85 and 5.73 um, each with a model of its own. The drawn cells moved to
+   res_high_po_2p85 (L 143 for the 16.4 kohm unit, L 25 for the nulling resistor) and
+   res_high_po_5p73 (L 86 for the degeneration), with the unit counts kept. The sizing step offers
+   only the drawn widths now, and its first pass stopped at 0.35 um, where no length fits the
+   minimum, and placed no source resistor at all. It now passes over a width that is too narrow.
+   With 5.73 um the resistor's offset share rose to 0.076 mV, and the loads grew from 375 to 380 um.
+
+Latch-up tap distance in wide pfet cells
+   Single PCells of 100 um fingers (MTC with 16 fingers, M7C with 12) left p diffusion more than
+   15 um from an n-tap (Magic's LU.3). MTC is drawn as four cells of four fingers and M7C as two of
+   six, so no finger is far from a ring.
+
+Abutted PCells of different heights
+   Guard rings of abutted devices of different heights misaligned their contacts on the shared
+   ring (licon.2, li.3, difftap.3). Such devices stand 0.5 um apart, their rings are joined on
+   locali and the n-well is painted across the gap.
+
+Notches in the shared ring metal
+   Each abutted cell's ring metal1 left a notch at every joint (met1.2). One continuous metal1
+   strip now covers each shared ring.
+
+Wide dummy ties
+   Solid metal1 blocks tying the dummies' terminals were wider than 3 um and set off the wide-metal
+   spacing rule (met1.3). Narrow bars over the gate contacts reach out to the ring instead.
+
+Top-plate tap too close to the plate
+   A metal4 tap of a Cf top plate started 0.395 um from the plate's wide metal4, under the 0.4 um
+   rule. It starts 0.445 um away.
+
+FB1 and FB2 cross
+   With the two Rg units end for end, FB1 and FB2 must cross once, and a mirror-symmetric network
+   cannot avoid it. The crossing is at the bottom of the cell on two metal3 lines 2.5 um apart in
+   height, the only place where the cell is not a mirror image.
+
+OUT and INN cross between the cells
+   A1's INN port lies below its OUT port, and the network's FB1 port above its OUT1 port, so the two
+   routes of each amplifier must cross in the gap. The first input_stage routed both on metal3 and
+   shorted FB1 to OUT1 (LVS). The INN jog is on metal4 now, nearer the amplifier.
+
+Generated devices rescaled when read back
+   The first input_stage read opamp_in and gain_network from their .mag files. Their generated
+   devices were read only when the top was written, after the internal grid had been scaled, and
+   came out with broken contact arrays (thousands of licon and mcon errors in A1 and A2, and extra
+   devices in LVS). The top now reads both cells from their GDS with gds readonly, so they are
+   written exactly as drawn.
