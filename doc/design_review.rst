@@ -415,7 +415,7 @@ Drawn input stage
 opamp_in, gain_network and input_stage are drawn in Magic by layout/*.tcl (``make layout``) and
 checked by ``signoff run signoff/input_stage.toml``: zero DRC errors in the KLayout deck and in
 Magic's full rules, and an LVS match, for each of the three. The input stage is 631.3 um by
-183.0 um, 115530 um2 (input_stage.area_um2), with opamp_in at 49959 um2 and gain_network at
+183.0 um, 115532 um2 (input_stage.area_um2), with opamp_in at 49959 um2 and gain_network at
 10287 um2. In signoff/sicflicker.toml opamp_in and gain_network are simulated from their layout,
 extracted with capacitance, so every row of the specification, noise included, is judged with the
 input stage extracted. The other cells stay schematic.

@@ -7,8 +7,9 @@ Its input pairs and their loads are sized for 1/f noise and Pelgrom offset toget
 coefficients that the project's own Python code extracts from ngspice `.noise` on single kit
 devices.
 
-This is a first cut at transistor level. Every figure below is from the schematic; nothing is
-drawn yet, and there is no model yet (see the open items at the end).
+The whole amplifier is at transistor level. The input stage (A1, A2 and their gain network) is
+drawn in Magic, and its extracted layout is what the sign-off simulates. The other blocks are
+schematics, and there is no behavioural model yet (see the open items at the end).
 
 ## Block diagram
 
@@ -27,56 +28,75 @@ drawn yet, and there is no model yet (see the open items at the end).
  bias --> A1, A2, A3, trim_dac, twin trim_dac     TRIM[5:0] --> trim_dac --> A1 first-stage load
 ```
 
-OUT − REF = (1 + 2 R2/Rg)(R4/R3)(INP − INN) = 25 × 4 × (INP − INN). u is one res_high_po unit
-(W 2 µm, L 100 µm, about 16.4 kΩ), so every ratio is a ratio of counts.
+OUT − REF = (1 + 2 R2/Rg)(R4/R3)(INP − INN) = 25 × 4 × (INP − INN). u is one res_high_po_2p85
+unit (W 2.85 µm, L 143 µm, about 16.4 kΩ), a width that the kit's layout generator draws, so every
+ratio is a ratio of counts.
 
 | Cell | View | What it is |
 |---|---|---|
 | bias | xschem | beta multiplier (nfet_01v8 1:4, res_high_po), latch start-up that turns off once the loop conducts, five nfet current sinks |
-| opamp_in | xschem | A1 and A2: two-stage Miller amplifier, pfet_01v8_lvt input pair 475/6 in its own n-well at VDD, degenerated and cascoded nfet_01v8_lvt mirror, cascoded 40 µA tail |
+| opamp_in | xschem, Magic | A1 and A2: two-stage Miller amplifier, pfet_01v8_lvt input pair 475/6 in its own n-well at VDD, degenerated and cascoded nfet_01v8_lvt mirror, cascoded 40 µA tail |
 | opamp_out | xschem | A3: the same topology, 160/4 pair, 60 µA second stage for R4 and 10 pF |
-| gain_network | xschem | R2a, Rg, R2b from res_high_po units with dummies, MiM capacitor across each R2 |
+| gain_network | xschem, Magic | R2a, Rg, R2b from res_high_po units with dummies, MiM capacitor across each R2 |
 | diff_network | xschem | R3a, R4a, R3b, R4b from 40 units with dummies |
 | trim_dac | xschem | complementary R-2R ladders from REF set the gate difference of an auxiliary pfet_01v8_lvt pair that steers current into A1's first-stage load; code 32 gives zero correction |
-| input_stage | SPICE | A1, A2 and the gain network |
+| input_stage | SPICE, Magic | A1, A2 and the gain network |
 | ina | SPICE | the top: pins VDD, VSS, INP, INN, REF, OUT, TRIM0 to TRIM5 |
 
 The trim correction is a voltage across an auxiliary pair of A1's own device and current density,
 so it is referred to the input by a ratio of two gm's that track over temperature, not by a bias
-current over gm1. A twin trim_dac held at code 32 loads A2 in the same way, and the auxiliary
-pairs' gates follow the input common mode, so a trimmed part keeps its CMRR. At the ends of the
-code range the correction still moves by about 35 µV over the common-mode range, which is an
-open item.
+current over gm1. The auxiliary pair's gates sit at A1's own input (the trim cell's VCM pin) and
+its tail copies A1's at a tenth, so the correction keeps its size over the input common mode and a
+trimmed part keeps its CMRR. A twin trim_dac held at code 32 loads A2 in the same way. Each trim
+cell draws up to 0.37 µA from its input at vcm 0.65 V, the same at INP and INN.
 
 ## Results
 
-All figures are from the schematic (transistors with junction areas and estimated wire
-capacitance; no layout). They come from `signoff sim signoff/sicflicker.toml` runs of
-2026-12-24: the nominal figures from one run of every bench at each corner (`--samples 0`), the
-sampled ones from one run of 30 fixed-seed mismatch samples at each corner. Corners:
-tt_027C_1v80 (vcm 0.6 V), ss_n40C_1v70 (vcm 0.65 V), ff_125C_1v90 (vcm 0.4 V).
+The figures below come from the CI run of 2026-12-25 (`make check` on a clean clone, 14 min 54 s),
+build/signoff/sicflicker/report.json and build/signoff/input_stage/report.json. In every row of
+signoff/sicflicker.toml the input stage is its extracted layout (opamp_in and gain_network drawn
+in Magic, extracted with capacitance) and bias, opamp_out, diff_network and trim_dac are
+schematics with junction areas and estimated wire loads. signoff's row lines call that mixed
+netlist "schematic", because four cells are. Nominal rows are one run at each corner, sampled
+rows 30 fixed-seed mismatch samples at each corner. Corners: tt_027C_1v80 (vcm 0.6 V),
+ss_n40C_1v70 (vcm 0.65 V), ff_125C_1v90 (vcm 0.4 V).
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | Gain in transient, typical (function_tt) | 99 to 101 V/V | 99.62 | | | met |
-| Gain in transient, vcm 0.4 and 0.65 V (function) | 99 to 101 V/V | 99.61 to 99.62 | 99.57 to 99.58 | 99.65 to 99.70 | met |
-| Input noise, 0.1 Hz to 1 kHz (noise) | ≤ 5 µVrms | 1.56 | 1.43 | 1.70 | met (stretch 3 µVrms met) |
-| Offset before trim, 3σ of 30 samples (offset) | ±2 mV | −1.44 / 1.55 | −1.45 / 1.55 | −1.45 / 1.55 | met |
-| Residual after a 27 °C trim, 30 samples (offset_trimmed) | ±300 µV | | | | worst 48.7 µV, met (stretch ±150 µV met) |
-| Same code held at −40 °C (own row offset_trimmed_cold) | ±300 µV | | | | worst −97.1 µV, met |
-| Same code held at 125 °C (own row offset_trimmed_hot) | ±300 µV | | | | worst −91.9 µV, met |
-| Gain error, 30 samples (gain_error) | ±1 % | | | | −0.60 to +0.08 %, met |
-| −3 dB bandwidth into 10 pF (bandwidth) | ≥ 10 kHz | 67.6 | 53.8 | 89.0 | met |
-| CMRR at DC at the trimmed code, 30 samples (cmrr) | ≥ 76 dB | ≥ 85.0 | ≥ 83.9 | ≥ 79.2 | met |
-| Trim correction's change over the common mode (own row cmrr_trim_term) | ±15 µV | | | | worst −13.5 µV, met |
-| Supply current (supply_current) | ≤ 300 µA at tt | 282.6 | | | met |
-| Phase margin A1, A2 (lower of single and common-mode break) | ≥ 55° | 75.3 | 76.6 | 73.7 | met |
-| Phase margin A3 | ≥ 55° | 69.2 | 72.3 | 63.9 | met |
-| Bias settling after a 10 µs ramp (startup) | ≤ 20 µs | 0 | 0.009 | 0 | met |
+| Gain in transient, vcm 0.4 and 0.65 V (function) | 99 to 101 V/V | 99.61 to 99.62 | 99.57 to 99.58 | 99.65 to 99.71 | met |
+| Input noise, 0.1 Hz to 1 kHz (noise) | ≤ 5 µVrms | 1.55 | 1.42 | 1.69 | met (stretch 3 µVrms met) |
+| Offset before trim, 3σ of 30 samples (offset) | ±2 mV | −1.37 / 1.39 | −1.36 / 1.40 | −1.41 / 1.37 | met |
+| Residual after a 27 °C trim, 30 samples (offset_trimmed) | ±300 µV | | | | worst 50.2 µV, met (stretch ±150 µV met) |
+| Same code held at −40 °C (own row offset_trimmed_cold) | ±300 µV | | | | worst 79.7 µV, met |
+| Same code held at 125 °C (own row offset_trimmed_hot) | ±300 µV | | | | worst −102.9 µV, met |
+| Gain error, 30 samples (gain_error) | ±1 % | | | | −0.61 to −0.12 %, met |
+| −3 dB bandwidth into 10 pF (bandwidth) | ≥ 10 kHz | 65.0 | 51.9 | 85.0 | met |
+| CMRR at DC at the trimmed code, 30 samples (cmrr) | ≥ 76 dB | ≥ 88.1 | ≥ 85.1 | ≥ 81.4 | met |
+| Trim correction's change over the common mode, 30 samples (own row cmrr_trim_term) | ±15 µV | | | | worst −1.8 µV, met |
+| The same at codes 0 and 63 (own row cmrr_trim_term_ends) | ±15 µV | −7.1 | −11.2 | 4.2 | met |
+| Supply current (supply_current) | ≤ 300 µA at tt | 270.9 | | | met |
+| Phase margin A1, A2 (lower of single and common-mode break) | ≥ 55° | 74.3 | 75.6 | 72.6 | met |
+| Phase margin A3 | ≥ 55° | 66.0 | 68.9 | 60.9 | met |
+| Bias settling after a 10 µs ramp (startup) | ≤ 20 µs | 0 | 0 | 0 | met |
 | Model gain against transistors (model_gain) | ±0.2 % | | | | open: no model yet |
 
-`make check` prints the same rows again from the run that CI makes, and that run's report is the
-one that counts: build/signoff/sicflicker/report.json.
+The drawn blocks, from signoff/input_stage.toml in the same run (extracted layout; SIGNOFF PASS):
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| DRC, KLayout deck and Magic's full rules | zero errors | 0 in opamp_in, gain_network and input_stage | | |
+| LVS | match | match in all three | | |
+| opamp_in open-loop gain at 1 Hz, 80 kΩ and 7 pF (opamp_in_gain) | ≥ 76 dB | 82.5 | 83.9 | 78.7 |
+| Gain network ratio 1 + (R2a + R2b)/Rg, 30 samples (gain_network_ratio) | 24.9 to 25.1 | 24.965 to 25.043 over the three corners | | |
+| Input stage differential gain (input_stage_gain) | 24.75 to 25.25 V/V | 24.92 | 24.93 | 24.87 |
+| Area | | input_stage 115 532 µm² (631.3 × 183.0 µm), of which opamp_in 49 959 µm² each and gain_network 10 287 µm² | | |
+
+![Drawn input stage](doc/input_stage.png)
+
+The design review compares the extracted input stage with its schematic at each corner. Noise,
+bandwidth and margins move by 5 % or less, and the offset sigma's change lies within the scatter
+of a 30-sample estimate.
 
 ## Flicker-noise-aware sizing
 
@@ -91,13 +111,18 @@ doc/flicker_table.rst keeps. The opamp_in schematic cites those sizes, and a tes
 
 ## Use
 
-Two commands do all the set-up on a fresh machine with the kit in $PDK_ROOT, ngspice, xschem and
-signoff on the PATH:
+Two commands do all the set-up on a fresh machine with the kit in $PDK_ROOT, ngspice, xschem,
+Magic, Netgen, KLayout and signoff on the PATH:
 
     make sim      # the whole amplifier at typical, every bench, its figures printed
-    make check    # what CI runs: netlists, flicker tables, tests, signoff run, the open items
+    make check    # what CI runs: netlists, layouts, flicker tables, tests, signoff run, the open items
 
-`make test` is the test command (Python unit tests of the product code). `make blocks` runs each
+`make test` is the test command (Python unit tests of the product code). `make layout` draws
+opamp_in, gain_network and input_stage in batch Magic from layout/*.tcl into build/layout/ (GDS is
+never committed), and `make picture` renders doc/input_stage.png from the built GDS with KLayout.
+`make crossings` runs each block's shortest bench and the whole circuit's function, loop, headroom
+and cmrr benches at the four crossings that the specification's ranges allow, on the
+schematics; the design review records its figures. `make blocks` runs each
 leaf cell on its own block benches (`make blocks CORNER=ss_n40C_1v70`), and `make headroom` the
 headroom window at the two crossings of the architecture. The bench cmstep steps the input common
 mode of the whole circuit and prints the overshoot and any swing back of A1's and A2's output
@@ -107,13 +132,20 @@ common mode.
 
 The project needs the sign-off command `signoff`, which the machine provides; the project writes
 none of its checks. `signoff run signoff/sicflicker.toml` holds every figure to the specification's
-locked limits over the corners and mismatch samples. Its last line is its verdict, and only
+locked limits over the corners and mismatch samples, with opamp_in and gain_network simulated
+from their extracted layout. `signoff run signoff/input_stage.toml` judges the drawn blocks: DRC in
+both decks, LVS, and a row on each block alone (opamp_in's open-loop gain, the gain network's
+ratio, the input stage's differential gain of 25). It also plants a layout fault that LVS must
+catch. Its last line is its verdict, and only
 SIGNOFF PASS is signed off. Until every part is built it ends in SIGNOFF OPEN at best: what is not
 met or not built yet stands in signoff/pending, which CI prints.
 
 ## Documents
 
 - doc/design_review.rst: the review of the architecture and of its second reading, each finding
-  with its fix and the run that covers it.
+  with its fix and the run that covers it, the crossings, and the drawn input stage against its
+  schematic.
 - doc/failures.rst: design failures met on the way, with cause and fix.
 - doc/flicker_table.rst: the Kf, AF and EF table and the sizing table, written by `make flicker`.
+- doc/input_stage.png: the drawn input stage (A1, the gain network, A2 flipped), written by
+  `make picture`.
