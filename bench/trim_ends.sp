@@ -22,24 +22,7 @@ foreach code 32 0 63
   alter vtrim3 dc = $&level
   alter vtrim4 dc = $&level
 
-  * output at both ends of the common mode
-  alter vexc dc = 0.8
-  op
-  let out_low = v(out)-v(ref)
-  set low = $curplot
-  alter vexc dc = 1.3
-  op
-  let out_high = v(out)-v(ref)
-  set high = $curplot
-
-  * differential gain at the upper end, and the shift referred to the input
-  alter vsp dc = 0.5m
-  alter vsn dc = -0.5m
-  op
-  let gain = (v(out)-v(ref)-{$high}.out_high)/1m
-  let shift_in_uv = 1e6*({$high}.out_high-{$low}.out_low)/gain
-  alter vsp dc = 0
-  alter vsn dc = 0
+  .include cm_shift.ctl
   set code$code = $curplot
 end
 

@@ -466,9 +466,10 @@ other samples, and a sigma estimated from 30 samples scatters by about 13 %. Two
 read 0.361 and 0.423 mV on the schematic and 0.550 and 0.427 mV extracted, so the two views agree
 within that scatter (about 0.44 and 0.48 mV over 90 samples each). The bandwidth falls by 4 to 5 %
 because the wiring adds about 0.85 pF from OUT to CZ, 5 % of the Miller capacitor, and lowers A1's
-and A2's GBW (2.33 to 2.22 MHz at tt on block bench opamp_in_loop). The same capacitance and
-276 fF on the diode node TRIMN lower the mirror pole by about 10 % (6.54 to 5.91 MHz at tt), to
-2.44 to 2.66 times the GBW, and cost about one degree of margin.
+and A2's GBW (schematic 2.33, extracted 2.22 MHz at tt, block bench opamp_in_loop, runs of
+2026-12-25). The same capacitance and 276 fF on the diode node TRIMN lower the mirror pole by
+about 10 % (6.54 to 5.91 MHz at tt, same runs), to 2.44 to 2.66 times the GBW, and cost about one
+degree of margin.
 
 The drawn blocks have rows of their own in signoff/input_stage.toml, from block benches on the
 extracted cells with ideal bias sinks and loads: opamp_in's open-loop gain at 1 Hz on an 80 kohm
