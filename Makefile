@@ -15,9 +15,9 @@ CORNER ?= $(TYPICAL)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := opamp_in gain_network input_stage
 
-.PHONY: all deps netlists layout picture flicker test sim blocks headroom crossings signoff check pending clean
+.PHONY: all deps netlists layout model picture plots flicker test sim blocks headroom crossings signoff check pending clean
 
-all: netlists flicker
+all: netlists model flicker
 
 # Python packages that the product code imports
 deps:
@@ -30,6 +30,13 @@ build/xschem/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) -N $(@F) $<
 	@test -s $@
+
+# Verilog-A model, compiled by OpenVAF for ngspice
+model: build/model/ina.osdi
+
+build/model/ina.osdi: model/ina.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # Magic layouts, each built in a folder of its own from its script
 layout: $(LAYOUTS:%=build/layout/%.gds)
@@ -51,12 +58,17 @@ build/lvs/input_stage.spice: spice/input_stage.spice
 picture: build/layout/input_stage.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/input_stage.png --width 900
 
+# datasheet curves from the benches' own output, about 6 minutes on three cores
+plots: netlists layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py
+
 # flicker coefficients and device sizing at 125 C
 flicker: deps
 	$(PYTHON) -m flicker all --out build/flicker
 
 # unit tests of the product code
-test: deps
+test: deps model
 	$(PYTHON) -m unittest discover -s tests -v
 
 # whole amplifier at the typical corner, no mismatch
@@ -87,14 +99,61 @@ crossings: netlists
 	if [ $$status -ne 0 ]; then echo "crossings: a bench failed, see build/crossings"; fi; \
 	exit $$status
 
+# long records on the model
+RECORD_CORNERS := tt_027C_1v80,ss_n40C_1v70,ff_125C_1v90
+RECORD_CARD_INPUTS := build/model/ina.osdi bench/model.py model/parameters.py $(wildcard bench/model/*) \
+	bench/fixture.spice $(wildcard spice/*.spice) $(NETLISTS) build/layout/opamp_in.gds build/layout/gain_network.gds
+
+# run a record with its progress, failure and wall time kept in build/records/NAME.log
+define record
+	@mkdir -p build/records; start=$$(date +%s); \
+	{ $(2); } 2>&1 | tee build/records/$(1).log; status=$${PIPESTATUS[0]}; \
+	echo "$@: wall time $$(( $$(date +%s) - start )) s, exit status $$status" | tee -a build/records/$(1).log; \
+	exit $$status
+endef
+
+.PHONY: records records-test records-cards records-linearity records-noise records-trim
+
+# every record, each run even when another fails
+records: model build/records/cards.done
+	@status=0; \
+	for target in records-test records-linearity records-noise records-trim; do $(MAKE) --no-print-directory $$target || status=1; done; \
+	if [ $$status -ne 0 ]; then echo "records: a record failed, see build/records/*.log"; fi; \
+	exit $$status
+
+# unit tests of the records' measurements
+records-test: deps
+	$(PYTHON) -m unittest tests.test_records -v
+
+# model cards at the three corners, fitted by the model bench
+records-cards: build/records/cards.done
+
+build/records/cards.done: $(RECORD_CARD_INPUTS)
+	$(call record,card,rm -rf build/records/card $@ && \
+		signoff sim signoff/sicflicker.toml model --corner $(RECORD_CORNERS) --samples 0 -j 3 --out build/records/card && touch $@)
+
+# full-scale linearity on the model, checked against the transistors at typical
+records-linearity: model build/records/cards.done
+	$(call record,linearity,status=0; rm -rf build/records/linearity_transistors; \
+		signoff sim signoff/sicflicker.toml linearity --corner $(TYPICAL) --samples 0 --out build/records/linearity_transistors || status=1; \
+		$(PYTHON) records/linearity.py || status=1; exit $$status)
+
+# peak-to-peak noise from 0.1 Hz to 10 Hz, a seeded record through the model
+records-noise: model build/records/cards.done
+	$(call record,lf_noise,$(PYTHON) records/lf_noise.py)
+
+# correction and residual offset at every trim code
+records-trim: model build/records/cards.done
+	$(call record,trim_codes,$(PYTHON) records/trim_codes.py)
+
 # every configuration, whole
-signoff: netlists layout build/lvs/input_stage.spice
+signoff: netlists layout model build/lvs/input_stage.spice
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
 	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'
 
-check: netlists layout flicker test signoff pending
+check: netlists layout model flicker test signoff pending
 
 clean:
 	rm -rf build

@@ -14,4 +14,5 @@ let flat_db = gain_db[0]
 meas ac bw when gain_db=flat_db-3 fall=1
 let bw_khz = bw/1e3
 print flat_db bw_khz
+wrdata ac_response.txt gain_db
 .endc

@@ -16,4 +16,9 @@ setplot noise1
 let vn_1hz_nv = inoise_spectrum[20]*1e9
 let vn_1khz_nv = inoise_spectrum[80]*1e9
 print frequency[20] frequency[80] vn_1hz_nv vn_1khz_nv
+
+* write the density to 1 MHz for the datasheet, in a sweep of its own so the band figures stay
+noise v(out,ref) vsp dec 20 0.1 1meg
+setplot noise3
+wrdata noise_spectrum.txt inoise_spectrum
 .endc

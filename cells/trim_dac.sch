@@ -566,7 +566,7 @@ C {lab_pin.sym} 600 2530 0 0 {name=l414 lab=VSS}
 C {capa.sym} 800 2500 0 0 {name=Cw_outn value=30f m=1}
 C {lab_pin.sym} 800 2470 0 0 {name=l415 lab=OUTN}
 C {lab_pin.sym} 800 2530 0 0 {name=l416 lab=VSS}
-T {cascode bias: A1's two units and a quarter unit more, which balances the margins of MT and MTC over the resistor corners at ss, -40 C} 2200 2100 0 0 0.2 0.2 {}
+T {cascode bias: A1's two units and an eighth more, which gives MT at high resistors and MTC at low resistors the same margin at ss, -40 C} 2200 2100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 2200 2200 0 0 {name=RC1 L=143 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 2170 0 0 {name=l2005a lab=PB}
 C {lab_pin.sym} 2200 2230 0 0 {name=l2005b lab=RC}
@@ -575,7 +575,7 @@ C {sky130_fd_pr/res_high_po_2p85.sym} 2400 2200 0 0 {name=RC2 L=143 model=res_hi
 C {lab_pin.sym} 2400 2170 0 0 {name=l2006a lab=RC}
 C {lab_pin.sym} 2400 2230 0 0 {name=l2006b lab=RCH}
 C {lab_pin.sym} 2380 2200 0 0 {name=l2006c lab=VSS}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2600 2200 0 0 {name=RC3 L=36 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 2600 2200 0 0 {name=RC3 L=18 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 2170 0 0 {name=l2007a lab=RCH}
 C {lab_pin.sym} 2600 2230 0 0 {name=l2007b lab=IBIAS}
 C {lab_pin.sym} 2580 2200 0 0 {name=l2007c lab=VSS}

@@ -305,7 +305,8 @@ table gives the lower figure of the two. The cmrr bench sweeps vcm itself and ru
      - 82.1
      - 50 mV (review)
      - met without mismatch. Over 30 samples 58.0 to 71.7 mV at ss_n40C_1v70 (met) and 45.7 to
-       64.2 mV at ss_n40C_1v70_rclow (missed by 4.3 mV)
+       64.2 mV at ss_n40C_1v70_rclow (missed by 4.3 mV). After the cascode bias moved to 2 1/8
+       units, 52.4 to 65.4 and 52.5 to 61.9 mV (met, see D1)
    * - bias_op: i_a1_op_ua (uA)
      - 3.41
      - 7.37
@@ -367,8 +368,11 @@ cmrr_trim_term within -1.1 to +1.3 uV. The trim tails keep 57.4 mV over Vdsat at
 45.7 mV in the worst of 30 samples (``signoff sim bench/block/blocks.toml headroom --corner
 ss_n40C_1v70_rclow --samples 30``), where the review asked for 50 mV. Low resistors raise the
 bias current and the cascode drop, so MTC rather than MT is the device at the edge there, and the
-two devices share about 125 mV above their Vdsat's at that corner. That case stands in the open
-items. The noise, offset, gain and trim rows were not run at the crossings.
+two devices share about 125 mV above their Vdsat's at that corner. The cascode bias was then
+lowered from 2 1/4 to 2 1/8 units (RC3 L 36 to L 18), which gives MT at high resistors and MTC at
+low resistors the same margin: the worst of 30 samples is now 52.5 mV at ss_n40C_1v70_rclow and
+52.4 mV at ss_n40C_1v70, with 63.4 and 64.2 mV at the two ff crossings. The noise, offset, gain
+and trim rows were not run at the crossings.
 
 Repairs of the first cut
 ------------------------
@@ -387,9 +391,12 @@ Repairs of the first cut
        1.7 V, vcm 0.65 V over 30 samples.
      - medium
      - The auxiliary tail is A1's tail over ten (pfet_01v8_lvt at A1's lengths, with a copy of A1's
-       reference) under 2.25 units of cascode bias, and the pair's gates sit at VCM.
+       reference) under 2 1/8 units of cascode bias, and the pair's gates sit at VCM.
      - headroom deck, aux_tail_margin_mv, 30 samples at ss_n40C_1v70 (schematic): 58.0 to
-       71.7 mV, against the 50 mV asked. At the crossing with low resistors 45.7 mV (open).
+       71.7 mV under 2 1/4 units, against the 50 mV asked, and 45.7 mV at the crossing with
+       low resistors. Under 2 1/8 units 52.4 mV (ss_n40C_1v70) and 52.5 mV
+       (ss_n40C_1v70_rclow), both met. The trim, trim_ends, cmrr (ff, 30 samples), supply and
+       noise figures moved by at most 0.3 uV, 0.1 dB and 0.2 uA.
    * - D2
      - bench/loop.sp assembles the cells by hand, a second copy of the top netlist, which could
        drift from ina.
@@ -477,3 +484,97 @@ and 7 pF load (82.5, 83.9 and 78.7 dB at tt, ss and ff), the gain network's rati
 (24.965 to 25.043) and the input stage's differential gain (24.87 to 24.93 V/V). The analog
 configuration also plants a layout fault, one diagonal of A1's quad wired to the TRIMP track
 instead of TRIMN (tests/faults/quad_drain_swapped.patch), which LVS catches.
+
+Review of the model plan
+------------------------
+
+The plan of the Verilog-A model and its bench was read for faults by a reader that had only the
+specification and the plan. Its findings are F1 to F8. Trial runs of the block decks before the
+model was written added M1. Figures are from ``signoff sim signoff/sicflicker.toml model``
+runs of 2026-12-25 without mismatch, the input stage extracted and the other blocks schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 26 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figure
+   * - M1
+     - At ff_125C_1v90 the small-signal open-loop gains read in the closed loop (81.7, 73.4 and
+       78.7 dB for A1, A2, A3) predict a gain error of -0.41 %, against -0.29 % on transistors.
+       A3's input error has the opposite sign to its output there, because the network moves
+       A3's input common mode by a tenth of OUT and A3's common-mode gain (about 56 dB of
+       rejection at 125 C) outweighs its differential term. A magnitude in dB loses the sign.
+     - high
+     - Each amplifier is modelled by its signed input error against its output level, read by
+       .op on its real load. A1 and A2 also carry a common-mode coefficient rho, read from a
+       20 mV common-mode step with the output term taken off.
+     - model bench at ff: A3's error slope -1.15e-4 per volt, gain_delta_pct -0.0039 %.
+       Unit test test_common_mode (both signs).
+   * - F1
+     - The plan's second stage, x (1 + (1 + k) g3(x)) = k D with g3 the small-signal inverse gain
+       at each level, overstates the chord by (1 + k) c2/6. With A3 at 60 dB over the last 50 mV
+       before +0.5 V the model reads 0.255 % against 0.023 %.
+     - high
+     - The input error e(s) itself (a cubic through five .op levels to 1.1 times full scale,
+       straight beyond them) enters each amplifier's equation, so the chord integrates it.
+     - Unit test test_input_error_known_cubic. model_gain at all three corners: 0.0053,
+       0.0061 and -0.0039 %.
+   * - F2
+     - A fault in a network cannot fail model_gain, since the model and the transistors read the
+       same faulty cells. A single k also misreads unequal halves: with R4b at 17 units, k_a is
+       0.59 % off and the mean of k_a and k_b 2.5 % off.
+     - medium
+     - The model writes both dividers of the difference network (R3a, R4a, R3b, R4b). The own
+       row model_gain_error holds the model's gain error to the transistors' 1 %, and the planted
+       fault fault_circuit_model fails it.
+     - With R3b at three units the network bench reads ratio_b 5.333, the model 102.239 V/V and
+       the transistors 102.234 V/V (tt), so model_gain holds at 0.005 % and model_gain_error
+       fails at +2.24 %. Unit test test_differential_ratio.
+   * - F3
+     - Trim weights from single-bit flips assume that the bits add. On A1's bench at all 64 codes
+       the single-bit sum misses the table by 0.38, 0.68 and 0.21 LSB at tt, ss and ff.
+     - medium
+     - A1's input error is read at all 64 codes in one run and fitted as per-bit weights plus
+       the auxiliary pair's compression, t + t2 t^2 + t3 t^3.
+     - trim_fit_lsb 0.0006, 0.0016 and 0.0004 LSB at tt, ss and ff. Unit test
+       test_trim_known_weights (a doubled ladder is caught).
+   * - F4
+     - ngspice exits 0 after a failed measure, and a stale log from another corner would pass.
+     - medium
+     - Every block deck ends with an echoed line naming the deck and the corner. The reader
+       refuses a log without it or from another corner, and any error, failed measure, value
+       that is not available, nan or inf. Old logs and tables are deleted before each run.
+     - Unit tests test_stale_log, test_cut_log, test_failed_measure, test_garbled_number,
+       test_missing_figure, test_empty_log, test_table.
+   * - F5
+     - A first stage built as the network's pole-zero times a pole at GBW/K reads 72.0 kHz where
+       1/(1/NG(s) + 1/A(s)) gives 59.3 kHz.
+     - low
+     - Each amplifier is an integrator at its unity-gain frequency inside the network's own
+       equation, R2 || Cf with Rg and the input pairs' capacitance at FB (read from the input
+       stage's AC at 50 kHz), so the loops close as in the circuit.
+     - Bandwidth, model against transistors: 63.0 / 65.0, 50.6 / 51.9 and 82.0 / 85.0 kHz.
+   * - F6
+     - A3's offset referred by 1/K rather than (1 + k)/(K k) reads its share 20 % low.
+     - low
+     - A3's input error enters its own equation, so the factor comes from the network.
+     - Unit test test_offsets_referred: A1's offset reaches OUT times the gain, A3's times 1 + k.
+   * - F7
+     - The agreement budget is one-sided: a gain read 30 % low moves the model by 0.159 %.
+     - low
+     - The gains are read on the real loads at each corner, and model_gain is judged at each.
+     - model_gain worst 0.0061 %.
+   * - F8
+     - A2's load level must follow from the network alone, vcm + (REF - vcm)/(1 + 2 k_b).
+     - low
+     - As proposed.
+     - Unit test test_loads (0.4556 V at vcm 0.4 V).
+
+The reader found the equivalent loads, the 10 ohm REF source (0.0004 % on the chord) and the noise
+fit sound, and compiled a scratch module with the plan's parts in OpenVAF and ran it in ngspice.
+It ran none of the project's benches, so CPU time was not part of its reading. The model bench
+takes about one minute a corner.

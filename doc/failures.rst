@@ -169,7 +169,17 @@ Aux tail at the triode edge
    tail is now A1's tail over 10 (pfet_01v8_lvt at A1's lengths and density, with a copy of A1's
    reference) under two and a quarter units of cascode bias, and the aux gates sit at VCM. The
    headroom deck reads 58 to 72 mV there over 30 samples (aux_tail_margin_mv). With low resistors at
-   the same corner the worst of 30 samples is 45.7 mV, and that case stays open.
+   the same corner the worst of 30 samples was 45.7 mV (see the next entry).
+
+Aux tail margin at low resistors
+   The cascode bias is the bias current times a resistor string, and the bias current goes as
+   1/R squared, so the bias voltage goes as 1/R. At ss, -40 C it is about 162 mV with low
+   resistors and 134 mV with high ones, and the samples' spread of bias current moves it about
+   12 mV more. Under two and a quarter units MT was the device at the edge with high resistors
+   (58.0 mV) and MTC with low ones (45.7 mV). Two and an eighth units (RC3 L 18) even them out:
+   the worst of 30 samples is 52.4 mV at ss_n40C_1v70 and 52.5 mV at ss_n40C_1v70_rclow. A tail
+   of twice the width would give about 11 mV more, but it halves the tail's current density and
+   breaks its copy of A1's tail, which keeps the trim term small over the common mode.
 
 Trim term at the ends of the code range, third attempt
    The correction is set by the ratio of the aux pair's gm to A1's, and in weak inversion both scale
@@ -239,3 +249,37 @@ Generated devices rescaled when read back
    came out with broken contact arrays (thousands of licon and mcon errors in A1 and A2, and extra
    devices in LVS). The top now reads both cells from their GDS with gds readonly, so they are
    written exactly as drawn.
+
+Model
+-----
+
+Open-loop gain read without its sign
+   The first estimate of the gain error from each amplifier's open-loop gain in dB, read in the
+   closed loop at 0.1 Hz, was right at tt and ss and 0.12 % off at ff. At 125 C A3's common-mode
+   gain, driven by the tenth of OUT that the network puts on A3's inputs, outweighs its
+   differential gain, so A3's input error has the opposite sign to its output, and the dB figure
+   drops that sign. The model now takes each amplifier's signed input error against its output
+   level, read by .op on its real load.
+
+A2's unity-gain frequency of 1e16 Hz
+   A2's input source in the amplifier deck had no AC magnitude, so the gain at 100 kHz divided by
+   a zero input. Its input now carries AC 1 like A1's.
+
+Noise totals not in the expected plot
+   In the model's deck the .noise totals did not land in the plot named noise2, where the
+   transistor deck finds them. The compare measure reads them from the plot that the analysis
+   leaves current.
+
+Slow trim code sweep
+   The 64 codes, swept as a DC sweep of a code voltage that set the bits through B sources, took
+   6 minutes at one corner, because every point needed gmin stepping. Every .op of the full
+   amplifier deck needs it too (about 1.3 s each). The codes now run as 64 .op points on a deck
+   of the bias cell, A1 and its trim cell alone, in about 35 s.
+
+Reserved word
+   OpenVAF refuses 'edge' as a variable name, since it is a Verilog-A keyword.
+
+A3's error slope read as a positive loop
+   The parameter reader first refused any amplifier whose input error falls with its output. A3,
+   read on its network at ff, has a slope of -1.15e-4 per volt, which the network's feedback of
+   one fifth still holds, so the reader now compares the slope with the bench's own feedback.

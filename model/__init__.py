@@ -1,0 +1,1 @@
+# sicflicker behavioural model
