@@ -151,7 +151,7 @@ signoff: netlists layout model build/lvs/input_stage.spice
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
-	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'
+	@echo "Open items (signoff/pending):"; grep -v -e '^#' -e '^$$' signoff/pending || echo "none"
 
 check: netlists layout model flicker test signoff pending
 

@@ -419,7 +419,7 @@ Repairs of the first cut
 Drawn input stage
 -----------------
 
-opamp_in, gain_network and input_stage are drawn in Magic by layout/*.tcl (``make layout``) and
+opamp_in, gain_network and input_stage are drawn in Magic by ``layout/*.tcl`` (``make layout``) and
 checked by ``signoff run signoff/input_stage.toml``: zero DRC errors in the KLayout deck and in
 Magic's full rules, and an LVS match, for each of the three. The input stage is 631.3 um by
 183.0 um, 115532 um2 (input_stage.area_um2), with opamp_in at 49959 um2 and gain_network at

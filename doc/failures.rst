@@ -283,3 +283,29 @@ A3's error slope read as a positive loop
    The parameter reader first refused any amplifier whose input error falls with its output. A3,
    read on its network at ff, has a slope of -1.15e-4 per volt, which the network's feedback of
    one fifth still holds, so the reader now compares the slope with the bench's own feedback.
+
+Records and plots
+-----------------
+
+Linearity deck held INN at the previous point
+   The sweep negated a level kept in an earlier plot, which ngspice read stale, so INN lagged one
+   point behind INP. The negated level is now a vector of the current plot.
+
+Noise spectrum in the wrong plot
+   ngspice numbers its plots across analyses, so after an earlier .noise the spectrum was not in
+   noise1. The records step back to the previous plot after the analysis, and the noise bench's
+   second sweep names noise3.
+
+Glitch at the start of the noise record
+   The record's first output sample fell inside the supply ramp and carried a 143 uV
+   input-referred step, which the ideal band-pass spread over the whole record (0.48 % error
+   against the input). The PWL starts one sample late, and the error is 0.009 %.
+
+Vector assigned into an older plot
+   In the trim transfer deck, a let into a vector of the first plot from a later one created no
+   vector, and every figure after it was void. The vector is made in the first plot and set by
+   index, as the block bench trim_dac_code does.
+
+Offset samples in the values table
+   The offset bench's row is a 3-sigma statistic, so the values table holds one line for it, not
+   one a sample. The plot script reads each sample's figure from its own run log.
