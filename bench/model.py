@@ -3,19 +3,17 @@
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import decks  # noqa: E402
 from model import parameters as extract  # noqa: E402
 
 DECKS = ROOT / "bench" / "model"
 FIXTURE = ROOT / "bench" / "fixture.spice"
-OSDI = ROOT / "build" / "model" / "ina.osdi"
-MODEL_NAME = "ina_model"
 
 # output swings of A1 and A2 (full scale is 62.5 mV) and of OUT - REF (full scale is 0.5 V)
 SWINGS_IN = [-68.75e-3, -34.375e-3, 0.0, 34.375e-3, 68.75e-3]
@@ -50,18 +48,9 @@ def assemble(title, includes, parameters, body, control, name, corner):
 
 
 def simulate(corner, name, text):
-    """Run one deck in the bench's folder and return its checked log."""
-    path = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
-    for stale in (log, *corner.folder.glob(f"{name}_*.txt")):
-        stale.unlink(missing_ok=True)
-    path.write_text(text)
+    """Run one deck in the bench's folder and return its log."""
     print(f"model: {name} at {corner.name}", flush=True)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise extract.ModelError(f"{name}: ngspice exited with {done.returncode}")
-    return done.stdout + done.stderr
+    return decks.run(corner.folder, name, text)
 
 
 def block_deck(corner, name, parameters, control):
@@ -212,14 +201,11 @@ def compare(corner, name, card):
     control = (DECKS / "compare.ctl").read_text().splitlines()
     if card is None:
         includes = [corner.header, corner.netlist, FIXTURE]
-        body = ["Xdut vdd 0 inp inn ref out trim0 trim1 trim2 trim3 trim4 trim5 ina"]
+        lines = ["Xdut vdd 0 inp inn ref out trim0 trim1 trim2 trim3 trim4 trim5 ina"]
     else:
-        if not OSDI.is_file():
-            raise extract.ModelError(f"{OSDI} is missing: run make model")
         includes = [corner.header, FIXTURE]
-        body = [f"N{MODEL_NAME} vdd 0 inp inn ref out trim0 trim1 trim2 trim3 trim4 trim5 {MODEL_NAME}", card]
-    lines = [".control", f"pre_osdi {OSDI}", ".endc"] if card is not None else []
-    body = "\n".join([*lines, *body, ".control", "set num_threads=1"])
+        lines = decks.model_lines(card)
+    body = "\n".join([*lines, ".control", "set num_threads=1"])
     text = simulate(corner, name, assemble(f"model bench: {name}", includes, {}, body, control, name, corner))
     return extract.figures(text, name, corner.name, ("gain_vv", "vn_uvrms", "bw_khz", "ref_current_ua", "input_current_na", "supply_ua"))
 
@@ -236,8 +222,8 @@ def main():
         parameters.update(amplifiers)
         parameters.update({key: trim[key] for key in ("w0", "w1", "w2", "w3", "w4", "w5", "t2", "t3", "ib", "iref_trim")})
         parameters.update(noise)
-        card = extract.model_card(MODEL_NAME, parameters)
-        (corner.folder / f"{MODEL_NAME}.spice").write_text(f"* model card at {corner.name}, written by bench/model.py\n{card}\n")
+        card = extract.model_card(decks.MODEL_NAME, parameters)
+        (corner.folder / f"{decks.MODEL_NAME}.spice").write_text(f"* model card at {corner.name}, written by bench/model.py\n{card}\n")
         model = compare(corner, "model", card)
         transistors = compare(corner, "transistors", None)
     except extract.ModelError as error:

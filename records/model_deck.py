@@ -1,22 +1,20 @@
 # Model decks for the long records
 
 import math
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import decks  # noqa: E402
 from model import parameters as extract  # noqa: E402
+from model.decks import MODEL_NAME  # noqa: E402
 
 FIXTURE = ROOT / "bench" / "fixture.spice"
-OSDI = ROOT / "build" / "model" / "ina.osdi"
 OUT = ROOT / "build" / "records"
 CARDS = OUT / "card" / "spec" / "model"
 CORNERS = ("tt_027C_1v80", "ss_n40C_1v70", "ff_125C_1v90")
-MODEL_NAME = "ina_model"
-PINS = "vdd 0 {inp} inn ref out trim0 trim1 trim2 trim3 trim4 trim5"
 
 
 class RecordError(Exception):
@@ -60,17 +58,15 @@ class Corner:
 
 def deck(title, corner, name, control, elements=(), inp="inp"):
     """A model deck in the benches' fixture, closed by its end marker."""
-    if not OSDI.is_file():
-        raise RecordError(f"{OSDI} is missing: run make model")
+    try:
+        model = decks.model_lines(corner.card, inp)
+    except extract.ModelError as error:
+        raise RecordError(str(error)) from None
     lines = [
         f"* {title}",
         f'.include "{corner.header}"',
         f'.include "{FIXTURE}"',
-        ".control",
-        f"pre_osdi {OSDI}",
-        ".endc",
-        f"N{MODEL_NAME} {PINS.format(inp=inp)} {MODEL_NAME}",
-        corner.card,
+        *model,
         *elements,
         ".control",
         "set num_threads=1",
@@ -85,18 +81,13 @@ def deck(title, corner, name, control, elements=(), inp="inp"):
 
 def simulate(folder, name, text, corner, wanted=()):
     """Run one deck in its folder and return the figures of its checked log."""
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    for stale in (log, *folder.glob(f"{name}_*.txt")):
-        stale.unlink(missing_ok=True)
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise RecordError(f"{name} at {corner.name}: ngspice exited with {done.returncode}, see {log}")
     try:
-        return extract.figures(done.stdout + done.stderr, name, corner.name, wanted)
+        text = decks.run(folder, name, text)
+    except extract.ModelError as error:
+        raise RecordError(f"{error} (at {corner.name})") from None
+    log = folder / f"{name}.log"
+    try:
+        return extract.figures(text, name, corner.name, wanted)
     except extract.ModelError as error:
         raise RecordError(f"{error} (at {corner.name}, see {log})") from None
 
