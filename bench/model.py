@@ -22,6 +22,9 @@ CM_STEP = 20e-3
 NOISE_SWEEP = "dec 20 0.01 100k"
 # the input pairs' gate capacitance at FB, read where it shapes the first stage's roll-off
 FB_FREQUENCY = 50e3
+# trim codes at which the model's offset is held to the transistors', one low and one high, each
+# with unequal bits set so that two swapped bits move it
+OFFSET_CODES = (10, 50)
 
 
 class Corner:
@@ -196,9 +199,19 @@ def noise_figures(corner, network):
     return values
 
 
+def offset_control(corner):
+    """Input-referred offset at zero input at each of OFFSET_CODES, through the fixture's trim pins."""
+    lines = []
+    for code in OFFSET_CODES:
+        for bit, level in enumerate(extract.code_bits(code)):
+            lines.append(f"alter vtrim{bit} dc = {corner.vdd * level:.6g}")
+        lines += ["op", f"let offset_code{code}_uv = 1e6*(v(out)-v(ref))/$gain_level", f"print offset_code{code}_uv"]
+    return lines
+
+
 def compare(corner, name, card):
-    """Gain, noise and bandwidth in the benches' fixture, for the model or the transistors."""
-    control = (DECKS / "compare.ctl").read_text().splitlines()
+    """Gain, offset, noise and bandwidth in the benches' fixture, for the model or the transistors."""
+    control = (DECKS / "compare.ctl").read_text().splitlines() + offset_control(corner)
     if card is None:
         includes = [corner.header, corner.netlist, FIXTURE]
         lines = ["Xdut vdd 0 inp inn ref out trim0 trim1 trim2 trim3 trim4 trim5 ina"]
@@ -207,7 +220,16 @@ def compare(corner, name, card):
         lines = decks.model_lines(card)
     body = "\n".join([*lines, ".control", "set num_threads=1"])
     text = simulate(corner, name, assemble(f"model bench: {name}", includes, {}, body, control, name, corner))
-    return extract.figures(text, name, corner.name, ("gain_vv", "vn_uvrms", "bw_khz", "ref_current_ua", "input_current_na", "supply_ua"))
+    wanted = ["gain_vv", "vn_uvrms", "en_low_nv", "en_high_nv", "bw_khz", "ref_current_ua", "input_current_na", "supply_ua"]
+    wanted += [f"offset_code{code}_uv" for code in OFFSET_CODES]
+    return extract.figures(text, name, corner.name, wanted)
+
+
+def relative_pct(model, transistors, name):
+    """The model's figure against the transistors', in percent of the transistors'."""
+    if transistors[name] == 0:
+        raise extract.ModelError(f"the transistors' {name} is zero, so no relative difference can be taken")
+    return (model[name] / transistors[name] - 1) * 100
 
 
 def main():
@@ -221,22 +243,39 @@ def main():
         parameters = {key: network[key] for key in ("r2", "rg", "cf", "r3a", "r4a", "r3b", "r4b")}
         parameters.update(amplifiers)
         parameters.update({key: trim[key] for key in ("w0", "w1", "w2", "w3", "w4", "w5", "t2", "t3", "ib", "iref_trim")})
-        parameters.update(noise)
+        parameters.update({key: noise[key] for key in ("sw", "s1", "ef")})
         card = extract.model_card(decks.MODEL_NAME, parameters)
         (corner.folder / f"{decks.MODEL_NAME}.spice").write_text(f"* model card at {corner.name}, written by bench/model.py\n{card}\n")
         model = compare(corner, "model", card)
         transistors = compare(corner, "transistors", None)
+
+        results = {
+            "gain_delta_pct": relative_pct(model, transistors, "gain_vv"),
+            "vn_delta_pct": relative_pct(model, transistors, "vn_uvrms"),
+            "en_low_delta_pct": relative_pct(model, transistors, "en_low_nv"),
+            "en_high_delta_pct": relative_pct(model, transistors, "en_high_nv"),
+            "bw_delta_pct": relative_pct(model, transistors, "bw_khz"),
+            "input_current_delta_pct": relative_pct(model, transistors, "input_current_na"),
+        }
     except extract.ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    results = {
-        "gain_delta_pct": (model["gain_vv"] / transistors["gain_vv"] - 1) * 100,
+    for code in OFFSET_CODES:
+        key = f"offset_code{code}_uv"
+        results[f"offset_code{code}_delta_uv"] = model[key] - transistors[key]
+        results[f"offset_code{code}_model_uv"] = model[key]
+        results[f"offset_code{code}_transistor_uv"] = transistors[key]
+    results.update({
         "gain_error_pct": (model["gain_vv"] / 100 - 1) * 100,
         "gain_model_vv": model["gain_vv"],
         "gain_transistor_vv": transistors["gain_vv"],
         "vn_model_uvrms": model["vn_uvrms"],
         "vn_transistor_uvrms": transistors["vn_uvrms"],
+        "en_low_model_nv": model["en_low_nv"],
+        "en_low_transistor_nv": transistors["en_low_nv"],
+        "en_high_model_nv": model["en_high_nv"],
+        "en_high_transistor_nv": transistors["en_high_nv"],
         "bw_model_khz": model["bw_khz"],
         "bw_transistor_khz": transistors["bw_khz"],
         "gain_ratio": network["gain_ratio"],
@@ -261,7 +300,8 @@ def main():
         "en_white_nv": math.sqrt(noise["sw"]) * 1e9,
         "en_1hz_nv": math.sqrt(noise["s1"] + noise["sw"]) * 1e9,
         "flicker_exponent": noise["ef"],
-    }
+        "noise_fit_error_pct": noise["band_error"] * 100,
+    })
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -20,8 +20,10 @@ END = re.compile(r"^deck (\w+) done at (\S+)\s*$", re.M)
 BITS = 6
 MIDSCALE = 32
 REFERENCE_V = 0.9
-NOISE_BAND = (1.0, 100.0)
+NOISE_BAND = (0.1, 1000.0)
 NOISE_WHITE_START = 1e4
+NOISE_EXPONENTS = np.arange(0.5, 2.0005, 0.0005)
+NOISE_SEARCH_STEPS = 200
 
 
 class ModelError(Exception):
@@ -189,18 +191,62 @@ def trim(errors):
     }
 
 
+def band_fit(frequency, density, floor, band=NOISE_BAND):
+    """1 Hz value and exponent of floor + s1/f^ef with the smallest worst relative error over the band.
+
+    One power law does not follow the stage's spectrum from 0.1 Hz to 1 kHz exactly, so the fit
+    spreads its error evenly over the band instead of matching one decade. For each exponent the
+    relative error is linear in s1, so its worst case is convex in s1 and a ternary search finds
+    the best s1. Returns s1, ef and the worst relative error.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    if frequency[0] > band[0] * (1 + 1e-9) or frequency[-1] < band[1] * (1 - 1e-9) or np.count_nonzero(inside) < 8:
+        raise ModelError(f"noise: the spectrum does not cover {band[0]:g} to {band[1]:g} Hz with 8 points or more")
+    frequency, density = frequency[inside], density[inside]
+    if np.any(density <= floor):
+        raise ModelError("noise: the density falls to the white floor inside the band, so no flicker part is left")
+
+    # relative error of every exponent (rows) at every frequency (columns), for any s1
+    shape = 1.0 / np.power(frequency[None, :], NOISE_EXPONENTS[:, None]) / density[None, :]
+    offset = floor / density[None, :] - 1.0
+
+    def worst(s1):
+        return np.max(np.abs(offset + s1[:, None] * shape), axis=1)
+
+    # bracket s1 between zero and the value that meets the highest point, then narrow it
+    low = np.zeros(len(NOISE_EXPONENTS))
+    high = np.max(-offset / shape, axis=1) * 2.0
+    for _ in range(NOISE_SEARCH_STEPS):
+        left = low + (high - low) / 3.0
+        right = high - (high - low) / 3.0
+        lower = worst(left) < worst(right)
+        high = np.where(lower, right, high)
+        low = np.where(lower, low, left)
+    s1 = 0.5 * (low + high)
+    errors = worst(s1)
+    best = int(np.argmin(errors))
+    if best in (0, len(NOISE_EXPONENTS) - 1):
+        raise ModelError(f"noise: the best exponent lies at the end of the search ({NOISE_EXPONENTS[best]:.3g})")
+    return float(s1[best]), float(NOISE_EXPONENTS[best]), float(errors[best])
+
+
 def noise(frequency, stage_density, a3_density, gain_ratio, ratio_dm):
     """White floor, 1 Hz flicker value and exponent of the input-referred noise (V^2/Hz).
 
     The input stage is read at its input; A3's stage is read at OUT and referred back through the
-    whole gain.
+    whole gain. The floor comes from the spectrum above NOISE_WHITE_START, the flicker part from
+    the whole band.
     """
+    frequency = np.asarray(frequency, dtype=float)
     total = np.asarray(stage_density, dtype=float) + np.asarray(a3_density, dtype=float) / (gain_ratio * ratio_dm) ** 2
     try:
-        fit = fit_spectrum(np.asarray(frequency, dtype=float), total, band=NOISE_BAND, white_start=NOISE_WHITE_START)
+        floor = fit_spectrum(frequency, total, band=(1.0, 100.0), white_start=NOISE_WHITE_START).floor
     except SpectrumError as error:
         raise ModelError(f"noise: {error}") from None
-    return {"sw": fit.floor, "s1": fit.s1, "ef": fit.exponent}
+    s1, exponent, worst = band_fit(frequency, total, floor)
+    return {"sw": floor, "s1": s1, "ef": exponent, "band_error": worst}
 
 
 def differential_ratio(network):

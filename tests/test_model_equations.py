@@ -75,11 +75,29 @@ class ModelEquationTest(unittest.TestCase):
         gain = 100 / ((1 + 25 * (1e-4 + 2e-4) / 2) * (1 + 5 * 3e-5))
         self.assertAlmostEqual((centre - end) / gain / shift, 1, delta=1e-3)
 
+    def test_trim_single_bits(self):
+        print("model: each of the two lowest bits alone moves the input by its own weight, not its neighbour's")
+        card = CARD + " w0=-1.3e-4 w1=-1.7e-4 w2=-4e-4 w3=-8e-4 w4=-1.6e-3 w5=-3.2e-3"
+        gain = 100 / ((1 + 25 * (1e-4 + 2e-4) / 2) * (1 + 5 * 3e-5))
+        centre = run(["op", "let level = v(out)", "print level"], card, code=32)["level"]
+        for code, weight in ((33, -1.3e-4), (34, -1.7e-4)):
+            level = run(["op", "let level = v(out)", "print level"], card, code=code)["level"]
+            self.assertAlmostEqual((centre - level) / gain / weight, 1, delta=1e-3)
+
     def test_noise_density(self):
-        print("model: the input-referred density at 1 Hz is the white floor plus the 1 Hz flicker value")
-        found = run(["noise v(out) vp dec 10 1 10", "setplot noise1", "let density = inoise_spectrum[0]",
-                     "print density"])
-        self.assertAlmostEqual(found["density"] / (4e-16 + 2e-13) ** 0.5, 1, delta=1e-3)
+        print("model: the input-referred density is the white floor plus s1/f^ef at 1 Hz, 100 Hz and 100 kHz")
+        found = run(["noise v(out) vp dec 1 1 100k", "setplot noise1",
+                     "let low = inoise_spectrum[0]", "let middle = inoise_spectrum[2]", "let high = inoise_spectrum[5]",
+                     "print low middle high"])
+        for name, frequency in (("low", 1.0), ("middle", 100.0), ("high", 1e5)):
+            expected = (4e-16 + 2e-13 / frequency ** 1.1) ** 0.5
+            self.assertAlmostEqual(found[name] / expected, 1, delta=1e-3, msg=f"density at {frequency:g} Hz")
+
+    def test_input_current(self):
+        print("model: INP and INN each draw ib, in its own sign")
+        found = run(["op", "let drawn_p = -i(vp)", "let drawn_n = -i(vn)", "print drawn_p drawn_n"], CARD + " ib=3e-9")
+        self.assertAlmostEqual(found["drawn_p"], 3e-9, delta=1e-12)
+        self.assertAlmostEqual(found["drawn_n"], 3e-9, delta=1e-12)
 
     def test_supply_current(self):
         print("model: the supply draws idd")

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from flicker.spectrum import fit_spectrum
 from model import parameters as extract
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -137,8 +138,31 @@ class FitTest(unittest.TestCase):
         a3 = (25 * 4) ** 2 * 1e-16 * np.ones_like(frequency)
         fit = extract.noise(frequency, stage, a3, 25.0, 4.0)
         self.assertAlmostEqual(fit["sw"] / 5e-16, 1, delta=0.1)
-        self.assertAlmostEqual(fit["s1"] / 2e-13, 1, delta=0.1)
-        self.assertAlmostEqual(fit["ef"] / 1.07, 1, delta=0.1)
+        self.assertAlmostEqual(fit["s1"] / 2e-13, 1, delta=0.01)
+        self.assertAlmostEqual(fit["ef"] / 1.07, 1, delta=0.01)
+        self.assertLess(fit["band_error"], 0.01)
+
+    def test_noise_curved_spectrum_spread(self):
+        print("noise: a spectrum steeper below 1 Hz is fitted over the whole band, its worst error below a 1 to 100 Hz fit's")
+        frequency = np.logspace(-2, 5, 141)
+        floor = 4e-16
+        stage = floor + 2e-13 / frequency ** 1.0 + 1e-13 / frequency ** 1.4
+        fit = extract.noise(frequency, stage, np.zeros_like(frequency), 25.0, 4.0)
+        model = fit["sw"] + fit["s1"] / frequency ** fit["ef"]
+        band = (frequency >= 0.1 * (1 - 1e-9)) & (frequency <= 1e3 * (1 + 1e-9))
+        error = model[band] / stage[band] - 1
+        self.assertAlmostEqual(abs(error[0]), fit["band_error"], delta=1e-3)
+        self.assertAlmostEqual(np.max(np.abs(error)), fit["band_error"], delta=1e-6)
+        narrow = fit_spectrum(frequency, stage, band=(1.0, 100.0), white_start=1e4)
+        narrow_error = (narrow.floor + narrow.s1 / frequency[band] ** narrow.exponent) / stage[band] - 1
+        self.assertLess(fit["band_error"], 0.5 * np.max(np.abs(narrow_error)))
+
+    def test_noise_band_not_covered(self):
+        print("noise: a sweep that starts above 0.1 Hz is refused")
+        frequency = np.logspace(0, 5, 101)
+        stage = 4e-16 + 2e-13 / frequency
+        with self.assertRaises(extract.ModelError):
+            extract.noise(frequency, stage, np.zeros_like(frequency), 25.0, 4.0)
 
     def test_noise_rising_spectrum(self):
         print("noise: a spectrum that rises with frequency is refused")

@@ -10,6 +10,7 @@ alter vsn dc = -2.5m
 op
 let gain_vv = (v(out)-v(ref)-{$low}.out_low)/(v(inp)-v(inn)-{$low}.in_low)
 print gain_vv
+set gain_level = "$&gain_vv"
 alter vsp dc = 0
 alter vsn dc = 0
 
@@ -24,6 +25,12 @@ print ref_current_ua input_current_na supply_ua
 noise v(out,ref) vsp dec 20 0.1 1k
 let vn_uvrms = inoise_total*1e6
 print vn_uvrms
+
+* noise density at both ends of the band
+setplot previous
+let en_low_nv = inoise_spectrum[0]*1e9
+let en_high_nv = inoise_spectrum[length(inoise_spectrum)-1]*1e9
+print en_low_nv en_high_nv
 
 * -3 dB bandwidth into 10 pF, as the ac bench takes it
 alter vsp ac = 0.5
