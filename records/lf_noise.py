@@ -3,6 +3,7 @@
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from records.model_deck import RecordError, Record, corners, deck, read_table, run, simulate  # noqa: E402
 
-SEED = 1
+# one record for each seed, run by a fixed number of workers of one ngspice thread each
+SEEDS = tuple(range(1, 21))
+WORKERS = 4
 BAND = (0.1, 10.0)
 WINDOW_S = 10.0
 # one window is dropped at each end, where the ideal filter wraps round the record
@@ -136,7 +139,7 @@ def density_run(record, corner):
     return found["gain_vv"], found["band_uvrms"] * 1e-6, frequency, density
 
 
-def transient_run(record, corner, samples, rate):
+def transient_run(folder, corner, samples, rate):
     # start the record one sample late, so that no sample falls in the supply ramp
     times = np.arange(1, len(samples) + 1) / rate
     length = times[-1]
@@ -152,7 +155,6 @@ def transient_run(record, corner, samples, rate):
     ]
     text = deck(f"noise record through the model at {corner.name}", corner, "noise_transient", control,
                 elements=lines, inp="inp_model")
-    folder = record.folder(corner)
     simulate(folder, "noise_transient", text, corner)
     time, output = read_table(folder / "noise_transient_output.txt", 2)
     if time[-1] < length * (1 - 1e-6):
@@ -160,10 +162,24 @@ def transient_run(record, corner, samples, rate):
     return np.interp(times, time, output)
 
 
+def seed_record(record, corner, seed, count, rate, windows, gain, table_frequency, table_density):
+    """One seeded record through the model: its band rms, transfer error and each window's peak to peak."""
+    samples = gaussian_record(count, rate, table_frequency, table_density, seed)
+    output = transient_run(record.folder(corner) / f"seed_{seed}", corner, samples, rate)
+    referred = band_limit(output, rate) / gain
+    fed = band_limit(samples, rate)
+    size = int(round(WINDOW_S * rate))
+    kept = slice(GUARD_WINDOWS * size, (GUARD_WINDOWS + windows) * size)
+    record_rms = float(np.sqrt(np.mean(referred[kept] ** 2)))
+    transfer = float(np.sqrt(np.mean((referred[kept] - fed[kept]) ** 2)) / np.sqrt(np.mean(fed[kept] ** 2)))
+    print(f"lf_noise: seed {seed} at {corner.name} done", flush=True)
+    return seed, record_rms, transfer, peak_to_peak(referred, rate, windows)
+
+
 def body():
     record = Record("lf_noise")
-    record.heading = ["Corner", "Band rms from .noise (uVrms)", "Record band rms (uVrms)",
-                      "Largest p-p (uV)", "Mean p-p (uV)", "Mean p-p / rms"]
+    record.heading = ["Corner", "Band rms from .noise (uVrms)", "Records' band rms (uVrms)",
+                      "Largest p-p (uV)", "Mean of each record's largest p-p (uV)", "Mean p-p (uV)", "Mean p-p / rms"]
     notes = []
 
     for corner in corners(sys.argv[1:]):
@@ -176,47 +192,47 @@ def body():
         count = int(round((windows + 2 * GUARD_WINDOWS) * WINDOW_S * rate))
         scatter = record_scatter(count / rate, table_frequency, table_density)
         loss = interpolation_loss(rate, table_frequency, table_density)
-        print(f"lf_noise: record of {count / rate:g} s at {rate:g} Hz, {windows} windows, seed {SEED}", flush=True)
-        samples = gaussian_record(count, rate, table_frequency, table_density, SEED)
+        print(f"lf_noise: {len(SEEDS)} records of {count / rate:g} s at {rate:g} Hz, {windows} windows, "
+              f"seeds {SEEDS[0]} to {SEEDS[-1]}", flush=True)
+        with ThreadPoolExecutor(WORKERS) as pool:
+            records = list(pool.map(lambda seed: seed_record(record, corner, seed, count, rate, windows, gain,
+                                                             table_frequency, table_density), SEEDS))
 
-        # feed it through the model
-        print(f"lf_noise: transient of {count} PWL points through the model at {corner.name}", flush=True)
-        output = transient_run(record, corner, samples, rate)
-        referred = band_limit(output, rate) / gain
-        fed = band_limit(samples, rate)
-        size = int(round(WINDOW_S * rate))
-        kept = slice(GUARD_WINDOWS * size, (GUARD_WINDOWS + windows) * size)
-        record_rms = float(np.sqrt(np.mean(referred[kept] ** 2)))
-        transfer = float(np.sqrt(np.mean((referred[kept] - fed[kept]) ** 2)) / np.sqrt(np.mean(fed[kept] ** 2)))
-        spread = peak_to_peak(referred, rate, windows)
-
-        # judge the record against its own density
-        if abs(record_rms / band_rms - 1) > RECORD_SIGMA_LIMIT * scatter:
-            raise RecordError(f"at {corner.name} the record's band rms is {record_rms * 1e6:.4g} uV against "
-                              f"{band_rms * 1e6:.4g} uV from .noise, more than {RECORD_SIGMA_LIMIT:g} sigma apart")
-        if transfer > TRANSFER_LIMIT:
-            raise RecordError(f"at {corner.name} the model's output referred back differs from its input record "
-                              f"by {transfer:.2%}")
+        # judge each record against its own density
+        for seed, record_rms, transfer, _ in records:
+            if abs(record_rms / band_rms - 1) > RECORD_SIGMA_LIMIT * scatter:
+                raise RecordError(f"at {corner.name}, seed {seed}, the record's band rms is {record_rms * 1e6:.4g} uV "
+                                  f"against {band_rms * 1e6:.4g} uV from .noise, more than {RECORD_SIGMA_LIMIT:g} "
+                                  "sigma apart")
+            if transfer > TRANSFER_LIMIT:
+                raise RecordError(f"at {corner.name}, seed {seed}, the model's output referred back differs from its "
+                                  f"input record by {transfer:.2%}")
+        largest = np.array([spread.max() for *_, spread in records])
+        every = np.concatenate([spread for *_, spread in records])
+        record_rms = float(np.sqrt(np.mean([rms ** 2 for _, rms, _, _ in records])))
+        transfer = max(transfer for _, _, transfer, _ in records)
 
         tag = corner.name
-        record.add(f"pp_max_uv_{tag}", spread.max() * 1e6)
-        record.add(f"pp_mean_uv_{tag}", spread.mean() * 1e6)
+        record.add(f"pp_max_uv_{tag}", largest.max() * 1e6)
+        record.add(f"pp_max_mean_uv_{tag}", largest.mean() * 1e6)
+        record.add(f"pp_max_seed_{tag}", records[int(np.argmax(largest))][0])
+        record.add(f"pp_mean_uv_{tag}", every.mean() * 1e6)
         record.add(f"band_uvrms_noise_{tag}", band_rms * 1e6)
         record.add(f"band_uvrms_record_{tag}", record_rms * 1e6)
-        record.add(f"pp_over_rms_{tag}", spread.mean() / record_rms)
+        record.add(f"pp_over_rms_{tag}", every.mean() / record_rms)
         record.add(f"gain_vv_{tag}", gain)
         record.add(f"sample_rate_hz_{tag}", rate)
         record.add(f"length_s_{tag}", count / rate)
         record.add(f"windows_{tag}", windows)
-        record.add(f"seed_{tag}", SEED)
+        record.add(f"seeds_{tag}", len(SEEDS))
         record.add(f"scatter_pct_{tag}", scatter * 100)
         record.add(f"interpolation_loss_pct_{tag}", loss * 100)
         record.add(f"transfer_error_pct_{tag}", transfer * 100)
-        record.rows.append([tag, f"{band_rms * 1e6:.3f}", f"{record_rms * 1e6:.3f}", f"{spread.max() * 1e6:.2f}",
-                            f"{spread.mean() * 1e6:.2f}", f"{spread.mean() / record_rms:.2f}"])
-        notes.append(f"At {tag} the record is {count / rate:g} s at {rate:g} Hz ({count} samples, seed {SEED}), "
+        record.rows.append([tag, f"{band_rms * 1e6:.3f}", f"{record_rms * 1e6:.3f}", f"{largest.max() * 1e6:.2f}",
+                            f"{largest.mean() * 1e6:.2f}", f"{every.mean() * 1e6:.2f}", f"{every.mean() / record_rms:.2f}"])
+        notes.append(f"At {tag} each record is {count / rate:g} s at {rate:g} Hz ({count} samples), "
                      f"{windows} windows of {WINDOW_S:g} s after a {GUARD_WINDOWS * WINDOW_S:g} s guard, "
-                     f"band rms scatter {scatter:.1%} (one sigma).")
+                     f"band rms scatter {scatter:.1%} (one sigma), seeds {SEEDS[0]} to {SEEDS[-1]}.")
 
     notes = ["These figures are an estimate from the model's fitted spectrum. The input noise density comes from "
              ".noise of the model in the benches' fixture with both inputs at the common mode, so the bridge's "

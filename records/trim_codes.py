@@ -16,6 +16,8 @@ MIDSCALE = 32
 OFFSET_STEP = 1e-6
 OFFSET_RANGE = 2e-3
 RESIDUAL_LIMIT = 300e-6
+# the architecture's trim step: at most 0.1 mV, and at least half that so that +/-3 mV is reached
+STEP_LIMITS = (50e-6, 150e-6)
 
 
 def code_bits(code):
@@ -51,6 +53,24 @@ def code_run(record, corner):
     return (outputs - outputs[MIDSCALE]) / gain, outputs[MIDSCALE] / gain, gain
 
 
+def transfer_faults(corrections):
+    """What is wrong with a transfer: a step that turns back, or a step outside STEP_LIMITS."""
+    steps = np.diff(np.asarray(corrections, dtype=float))
+    faults = []
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        sign = np.sign(np.median(steps))
+        back = [code + 1 for code, step in enumerate(steps) if np.sign(step) != sign]
+        faults.append(f"not monotonic: the correction turns back at code{'s' if len(back) > 1 else ''} "
+                      f"{', '.join(str(code) for code in back)}")
+    low, high = STEP_LIMITS
+    outside = [(code + 1, abs(step)) for code, step in enumerate(steps) if not low <= abs(step) <= high]
+    if outside:
+        code, size = max(outside, key=lambda item: abs(item[1] - 0.5 * (low + high)))
+        faults.append(f"{len(outside)} step{'s' if len(outside) > 1 else ''} outside {low * 1e6:g} to {high * 1e6:g} uV, "
+                      f"the worst {size * 1e6:.1f} uV into code {code}")
+    return faults
+
+
 def best_residuals(corrections, offsets):
     """Residual offset after the best code, for each pre-trim offset (both input-referred)."""
     residuals = offsets[:, None] + corrections[None, :]
@@ -82,6 +102,7 @@ def body():
     record.heading = ["Corner", "LSB (uV)", "Smallest step (uV)", "Largest step (uV)", "Range (uV)",
                       "Worst residual (uV)", "Of +/-2 mV covered (%)"]
     tables = []
+    faults = []
 
     for corner in corners(sys.argv[1:]):
         print(f"trim_codes: {CODES} codes on the model at {corner.name}", flush=True)
@@ -117,6 +138,7 @@ def body():
                             f"{np.max(np.abs(steps)) * 1e6:.2f}", f"{span * 1e6:.0f}",
                             f"{residual * 1e6:.2f}", f"{inside * 100:.1f}"])
         tables.append((tag, corrections))
+        faults += [f"{tag}: {fault}" for fault in transfer_faults(corrections)]
 
     # list the correction at every code
     names = [tag for tag, _ in tables]
@@ -126,7 +148,11 @@ def body():
         notes.append(f"| {code} | {' | '.join(f'{values[code] * 1e6:+.1f}' for _, values in tables)} |")
     notes += ["", f"The worst residual is taken over pre-trim offsets inside the trim range in {OFFSET_STEP * 1e6:g} uV "
               "steps. Covered is the share of the +/-2 mV range that lies inside the trim range."]
+    if faults:
+        notes += ["", "The transfer fails:", *(f"- {fault}" for fault in faults)]
     record.write(notes)
+    if faults:
+        raise RecordError("; ".join(faults))
 
 
 if __name__ == "__main__":

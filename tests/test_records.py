@@ -119,6 +119,35 @@ class TrimTest(unittest.TestCase):
         self.assertAlmostEqual(inside, 0.5, places=6)
         self.assertAlmostEqual(within, 0.65, delta=0.001)
 
+    def test_clean_transfer_either_direction(self):
+        print("records: a uniform 99 uV transfer passes, rising or falling")
+        rising = np.arange(-32, 32) * 99e-6
+        self.assertEqual(trim_codes.transfer_faults(rising), [])
+        self.assertEqual(trim_codes.transfer_faults(-rising), [])
+
+    def test_transfer_turning_back_fails(self):
+        print("records: a transfer that turns back at one code fails, rising or falling")
+        rising = np.arange(-32, 32) * 99e-6
+        rising[40] = rising[38]
+        for corrections, in ((rising,), (-rising,)):
+            faults = trim_codes.transfer_faults(corrections)
+            self.assertTrue(any("not monotonic" in fault and "40" in fault for fault in faults), faults)
+
+    def test_step_outside_limits_fails(self):
+        print("records: a step of 40 or 160 uV fails, and the worse one is named")
+        for size, code in ((40e-6, 10), (160e-6, 50)):
+            steps = np.full(63, 99e-6)
+            steps[code - 1] = size
+            corrections = np.concatenate([[0.0], np.cumsum(steps)])
+            faults = trim_codes.transfer_faults(corrections)
+            self.assertEqual(len(faults), 1, faults)
+            self.assertIn(f"{size * 1e6:.1f} uV into code {code}", faults[0])
+        steps = np.full(63, 99e-6)
+        steps[9], steps[49] = 45e-6, 200e-6
+        faults = trim_codes.transfer_faults(np.concatenate([[0.0], np.cumsum(steps)]))
+        self.assertIn("2 steps", faults[0])
+        self.assertIn("200.0 uV into code 50", faults[0])
+
 
 class DeckTest(unittest.TestCase):
 
