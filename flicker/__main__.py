@@ -14,9 +14,11 @@ def _table(out, jobs):
     devices = kit.read_devices()
     results = extraction.simulate_all(extraction.table_runs(), out / "runs", jobs=jobs,
                                       log=lambda text: print(text, flush=True))
-    table = extraction.fit_all(results, devices)
+    table, refused = extraction.fit_all(results, devices)
     print(report.coefficient_table(table), flush=True)
-    return table
+    for reason in refused:
+        print(f"REFUSED: {reason}", flush=True)
+    return table, refused
 
 
 def _size(out, jobs):
@@ -50,14 +52,20 @@ def main(argv=None):
     started = time.monotonic()
     try:
         named = []
+        refused = []
         if args.command in ("all", "size"):
             record, grid, sized = _size(out, args.jobs)
             named += [("sized", list(sized)), ("sizing grid", grid)]
         if args.command in ("all", "table"):
-            table = _table(out, args.jobs)
+            table, refused = _table(out, args.jobs)
             named.insert(0, ("datasheet", table))
         report.write_csv(out / "coefficients.csv", named)
         print(f"wrote {out / 'coefficients.csv'}", flush=True)
+
+        # keep the datasheet page as it was when a row is missing, and fail
+        if refused:
+            raise FlickerError(f"{len(refused)} row(s) of the datasheet table were refused; the other rows are "
+                               f"in {out / 'coefficients.csv'} and {args.doc} was not rewritten")
         if args.command == "all":
             page = Path(args.doc)
             page.parent.mkdir(parents=True, exist_ok=True)

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import kit
 from .coefficients import extract
+from .errors import FitError, SpectrumError
 from .ngspice import Geometry, Run, simulate
 
 TEMPERATURES = (125.0, 27.0)
@@ -58,10 +59,17 @@ def simulate_all(runs, folder, jobs=2, strict=True, log=print):
 
 
 def fit_all(results, devices):
-    """Kf, AF and EF of every geometry of every run."""
-    table = []
+    """Kf, AF and EF of every geometry of every run, and the rows whose fit was refused.
+
+    A refused row is kept apart with its reason, so that the other rows are still fitted and
+    written. The caller must fail the run when any row is refused.
+    """
+    table, refused = [], []
     for result in results:
         cox = devices[result.run.device].cox
         for k in range(len(result.run.geometries)):
-            table.append(extract(result, k, cox))
-    return table
+            try:
+                table.append(extract(result, k, cox))
+            except (FitError, SpectrumError) as error:
+                refused.append(str(error))
+    return table, refused

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from flicker.coefficients import extract, fit_line
+from flicker.extraction import fit_all
 from flicker.errors import FitError
 from flicker.ngspice import Geometry, Run, parse_log
 from flicker_synthetic import thermal_floor, write_log
@@ -77,6 +78,33 @@ class SyntheticExtractionTest(unittest.TestCase):
                     self.assertLess(abs(coefficients.af / AF - 1), 0.10,
                                     f"AF {coefficients.af:.3f} is not within 10 % of {AF}")
                     self.assertAlmostEqual(coefficients.ef, EF, delta=0.03)
+
+    def test_one_refused_row_keeps_the_others(self):
+        print("extraction: a geometry whose currents span less than two to one is refused alone, with its reason")
+        geometries = [Geometry(20, 4), Geometry(40, 8)]
+        currents = [10e-6, 11e-6, 12e-6, 13e-6, 14e-6]
+        run = Run("pfet_01v8_lvt", "triode", 125.0, 0.05, geometries, currents=currents)
+        points = {}
+        for k, geometry in enumerate(geometries):
+            for j, current in enumerate(currents):
+                # the second geometry's bias points sit a factor of three apart, the first's barely move
+                current = current * 3 ** j if k == 1 else current
+                gm = 15 * current
+                points[(k, j)] = (current, gm, density(current, geometry.l * 1e-6), EF, thermal_floor(gm))
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "synthetic.log"
+            write_log(path, run, points, 505)
+            result = parse_log(path, run, strict=False)
+
+        class Device:
+            cox = COX
+
+        table, refused = fit_all([result], {"pfet_01v8_lvt": Device()})
+        self.assertEqual([row.geometry.label for row in table], [geometries[1].label])
+        self.assertEqual(len(refused), 1)
+        self.assertIn("factor of two", refused[0])
+        self.assertIn(geometries[0].label, refused[0])
+        self.assertLess(abs(table[0].af / AF - 1), 0.10)
 
     def test_factor_two_is_caught(self):
         print("extraction: a Kf off by two would fail the 10 % check")
