@@ -13,7 +13,7 @@ DRAWN_BENCHES := opamp_in_gain gain_network_ratio input_stage_gain
 BLOCK_BENCHES := $(filter-out $(DRAWN_BENCHES),$(basename $(notdir $(wildcard bench/block/*.sp))))
 CORNER ?= $(TYPICAL)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := opamp_in gain_network input_stage
+LAYOUTS := opamp_in gain_network input_stage opamp_out diff_network bias trim_dac ina
 
 .PHONY: all deps netlists layout model picture plots flicker test sim blocks headroom crossings signoff check pending clean
 
@@ -48,15 +48,27 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	cp build/layout/$*/$*.gds $@
 
 build/layout/input_stage.gds: build/layout/opamp_in.gds build/layout/gain_network.gds
+build/layout/ina.gds: build/layout/input_stage.gds build/layout/opamp_out.gds build/layout/diff_network.gds \
+	build/layout/bias.gds build/layout/trim_dac.gds
 
-# LVS source of the drawn input stage: its SPICE level without the wire estimates
-build/lvs/input_stage.spice: spice/input_stage.spice
+# LEF abstract of the macro, which Magic writes beside its GDS
+build/layout/ina.lef: build/layout/ina.gds
+	@test -s build/layout/ina/ina.lef || { echo "layout: ina.lef was not written"; exit 1; }
+	cp build/layout/ina/ina.lef $@
+
+# LVS sources of the drawn SPICE levels: each without its wire estimates, its subcircuits from the
+# cells that the analog configuration lists
+build/lvs/%.spice: spice/%.spice
 	@mkdir -p $(@D)
-	{ echo "* written by make from spice/input_stage.spice, wire estimates left out"; grep -v -e '^Cw' -e '^\* wire estimates' $<; } > $@
+	{ echo "* written by make from $<, wire estimates and includes left out"; \
+	  grep -v -i -e '^Cw' -e '^\* wire estimates' -e '^\* estimated load' -e '^\.include' $<; } > $@
 
-# picture of the drawn input stage for the documents
-picture: build/layout/input_stage.gds
-	$(PYTHON_EXE) layout/picture.py $< doc/input_stage.png --width 900
+LVS_SOURCES := build/lvs/input_stage.spice build/lvs/ina.spice
+
+# pictures of the drawn input stage and of the whole macro for the documents
+picture: build/layout/input_stage.gds build/layout/ina.gds
+	$(PYTHON_EXE) layout/picture.py build/layout/input_stage.gds doc/input_stage.png --width 900
+	$(PYTHON_EXE) layout/picture.py build/layout/ina.gds doc/ina.png --width 900
 
 # datasheet curves from the benches' own output, about 6 minutes on three cores
 plots: netlists layout
@@ -102,7 +114,7 @@ crossings: netlists
 # long records on the model
 RECORD_CORNERS := tt_027C_1v80,ss_n40C_1v70,ff_125C_1v90
 RECORD_CARD_INPUTS := build/model/ina.osdi bench/model.py model/parameters.py $(wildcard bench/model/*) \
-	bench/fixture.spice $(wildcard spice/*.spice) $(NETLISTS) build/layout/opamp_in.gds build/layout/gain_network.gds
+	bench/fixture.spice $(wildcard spice/*.spice) $(NETLISTS) $(LAYOUTS:%=build/layout/%.gds)
 
 # run a record with its progress, failure and wall time kept in build/records/NAME.log
 define record
@@ -147,7 +159,7 @@ records-trim: model build/records/cards.done
 	$(call record,trim_codes,$(PYTHON) records/trim_codes.py)
 
 # every configuration, whole
-signoff: netlists layout model build/lvs/input_stage.spice
+signoff: netlists layout build/layout/ina.lef model $(LVS_SOURCES)
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
