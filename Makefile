@@ -8,8 +8,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_027C_1v80
 BENCHES := function noise offset gain ac cmrr supply loop startup trim
-# block benches of blocks.toml; the drawn blocks' own benches belong to signoff/input_stage.toml
-DRAWN_BENCHES := opamp_in_gain gain_network_ratio input_stage_gain
+# block benches of blocks.toml; the drawn blocks' own benches belong to signoff/ina.toml
+DRAWN_BENCHES := opamp_in_gain gain_network_ratio input_stage_gain opamp_out_gain diff_network_ratio bias_core \
+	trim_dac_ends ina_gain
 BLOCK_BENCHES := $(filter-out $(DRAWN_BENCHES),$(basename $(notdir $(wildcard bench/block/*.sp))))
 CORNER ?= $(TYPICAL)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -181,22 +181,3 @@ C {sky130_fd_pr/res_high_po_2p85.sym} 3280 0 0 0 {name=RD2 L=143 model=res_high_
 C {lab_pin.sym} 3280 -30 0 0 {name=l124 lab=VSS}
 C {lab_pin.sym} 3280 30 0 0 {name=l125 lab=VSS}
 C {lab_pin.sym} 3260 0 0 0 {name=l126 lab=VSS}
-T {estimated wire load of each port net} 0 330 0 0 0.2 0.2 {}
-C {capa.sym} 0 400 0 0 {name=Cw_in1 value=20f m=1}
-C {lab_pin.sym} 0 370 0 0 {name=l127 lab=IN1}
-C {lab_pin.sym} 0 430 0 0 {name=l128 lab=VSS}
-C {capa.sym} 80 400 0 0 {name=Cw_in2 value=20f m=1}
-C {lab_pin.sym} 80 370 0 0 {name=l129 lab=IN2}
-C {lab_pin.sym} 80 430 0 0 {name=l130 lab=VSS}
-C {capa.sym} 160 400 0 0 {name=Cw_neg value=20f m=1}
-C {lab_pin.sym} 160 370 0 0 {name=l131 lab=NEG}
-C {lab_pin.sym} 160 430 0 0 {name=l132 lab=VSS}
-C {capa.sym} 240 400 0 0 {name=Cw_pos value=20f m=1}
-C {lab_pin.sym} 240 370 0 0 {name=l133 lab=POS}
-C {lab_pin.sym} 240 430 0 0 {name=l134 lab=VSS}
-C {capa.sym} 320 400 0 0 {name=Cw_out value=20f m=1}
-C {lab_pin.sym} 320 370 0 0 {name=l135 lab=OUT}
-C {lab_pin.sym} 320 430 0 0 {name=l136 lab=VSS}
-C {capa.sym} 400 400 0 0 {name=Cw_ref value=20f m=1}
-C {lab_pin.sym} 400 370 0 0 {name=l137 lab=REF}
-C {lab_pin.sym} 400 430 0 0 {name=l138 lab=VSS}

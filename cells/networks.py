@@ -17,8 +17,6 @@ UNIT_L = 143
 CAP_W = 30
 CAP_L = 30
 CF_UNITS = 4
-# estimated routing load of each port net, in fF
-WIRE_FF = 20
 
 HEADER = """v {xschem version=3.4.5 file_version=1.2
 }
@@ -64,13 +62,6 @@ class Sheet:
                           f"{{name={name} model=cap_mim_m3_1 W={CAP_W} L={CAP_L} MF=1 spiceprefix=X}}")
         self.label(x, 170, top)
         self.label(x, 230, bottom)
-        self.x += 80
-
-    def wire(self, net):
-        x = self.x
-        self.lines.append(f"C {{capa.sym}} {x} 400 0 0 {{name=Cw_{net.lower()} value={WIRE_FF}f m=1}}")
-        self.label(x, 370, net)
-        self.label(x, 430, "VSS")
         self.x += 80
 
     def write(self, path):
@@ -123,10 +114,7 @@ def diff_network():
     series(sheet, "4B", "POS", "REF", 16)
     sheet.resistor("RD2", "VSS", "VSS")
 
-    sheet.x = 0
-    sheet.note("estimated wire load of each port net", 0, 330)
-    for net in ("IN1", "IN2", "NEG", "POS", "OUT", "REF"):
-        sheet.wire(net)
+    # no wire estimate: the drawn cell carries its own
     sheet.write(HERE / "diff_network.sch")
 
 
