@@ -17,12 +17,12 @@ T {core mirror, W=16 keeps PG near 0.4 V or more at ss, -40 C, 1.7 V} 0 -300 0 0
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M3
 W=16
 L=4
-nf=1
+nf=4
 mult=1
-ad=4.64
-pd=32.58
-as=4.64
-ps=32.58
+ad=2.32
+pd=17.16
+as=3.48
+ps=25.74
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -35,12 +35,12 @@ C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M4
 W=16
 L=4
-nf=1
+nf=4
 mult=1
-ad=4.64
-pd=32.58
-as=4.64
-ps=32.58
+ad=2.32
+pd=17.16
+as=3.48
+ps=25.74
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -92,12 +92,12 @@ T {M2, four copies of M1 for the 1:4 ratio; VR carries the core current times R1
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M2A
 W=20
 L=8
-nf=1
+nf=2
 mult=1
-ad=5.8
-pd=40.58
+ad=2.9
+pd=20.58
 as=5.8
-ps=40.58
+ps=41.16
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -110,12 +110,12 @@ C {lab_pin.sym} 20 200 0 0 {name=l20 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M2B
 W=20
 L=8
-nf=1
+nf=2
 mult=1
-ad=5.8
-pd=40.58
+ad=2.9
+pd=20.58
 as=5.8
-ps=40.58
+ps=41.16
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -128,12 +128,12 @@ C {lab_pin.sym} 220 200 0 0 {name=l24 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M2C
 W=20
 L=8
-nf=1
+nf=2
 mult=1
-ad=5.8
-pd=40.58
+ad=2.9
+pd=20.58
 as=5.8
-ps=40.58
+ps=41.16
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -146,12 +146,12 @@ C {lab_pin.sym} 420 200 0 0 {name=l28 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M2D
 W=20
 L=8
-nf=1
+nf=2
 mult=1
-ad=5.8
-pd=40.58
+ad=2.9
+pd=20.58
 as=5.8
-ps=40.58
+ps=41.16
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -165,12 +165,12 @@ T {M1, W/L 2.5 puts 5 uA near weak inversion, so the sinks saturate by 0.2 V; L=
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M1
 W=20
 L=8
-nf=1
+nf=2
 mult=1
-ad=5.8
-pd=40.58
+ad=2.9
+pd=20.58
 as=5.8
-ps=40.58
+ps=41.16
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -184,12 +184,12 @@ T {output sinks, copies of M1 at 1:1} 1000 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MO1
 W=20
 L=8
-nf=1
+nf=2
 mult=1
-ad=5.8
-pd=40.58
+ad=2.9
+pd=20.58
 as=5.8
-ps=40.58
+ps=41.16
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -202,12 +202,12 @@ C {lab_pin.sym} 1020 200 0 0 {name=l40 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MO2
 W=20
 L=8
-nf=1
+nf=2
 mult=1
-ad=5.8
-pd=40.58
+ad=2.9
+pd=20.58
 as=5.8
-ps=40.58
+ps=41.16
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -220,12 +220,12 @@ C {lab_pin.sym} 1220 200 0 0 {name=l44 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MO3
 W=20
 L=8
-nf=1
+nf=2
 mult=1
-ad=5.8
-pd=40.58
+ad=2.9
+pd=20.58
 as=5.8
-ps=40.58
+ps=41.16
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -238,12 +238,12 @@ C {lab_pin.sym} 1420 200 0 0 {name=l48 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MO4
 W=20
 L=8
-nf=1
+nf=2
 mult=1
-ad=5.8
-pd=40.58
+ad=2.9
+pd=20.58
 as=5.8
-ps=40.58
+ps=41.16
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -256,12 +256,12 @@ C {lab_pin.sym} 1620 200 0 0 {name=l52 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MO5
 W=20
 L=8
-nf=1
+nf=2
 mult=1
-ad=5.8
-pd=40.58
+ad=2.9
+pd=20.58
 as=5.8
-ps=40.58
+ps=41.16
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -271,11 +271,10 @@ C {lab_pin.sym} 1820 170 0 0 {name=l88 lab=IB_TRIM2}
 C {lab_pin.sym} 1780 200 0 0 {name=l89 lab=NG}
 C {lab_pin.sym} 1820 230 0 0 {name=l90 lab=VSS}
 C {lab_pin.sym} 1820 200 0 0 {name=l91 lab=VSS}
-T {R1, 13.2 kohm sets 5 uA at 27 C; W=2 like the gain units} 0 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 500 0 0 {name=R1
-W=2
-L=80
-model=res_high_po
+T {R1, 13.2 kohm sets 5 uA at 27 C. Drawn at W=1.41, a width that the layout generator draws; L=56.05 gives the value of W=2 L=80 at tt, because the head resistance differs by width} 0 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 500 0 0 {name=R1
+L=56.05
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 470 0 0 {name=l53 lab=VR}
@@ -344,7 +343,7 @@ C {lab_pin.sym} 1000 530 0 0 {name=l69 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 500 0 0 {name=CY model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 470 0 0 {name=l70 lab=Y}
 C {lab_pin.sym} 1200 530 0 0 {name=l71 lab=VSS}
-T {MSU conducts while PG - NG exceeds its threshold, so the zero-current state is no DC solution; pA once running} 1400 580 0 0 0.2 0.2 {}
+T {MSU helps the latch pull the core out of its zero state; the latch is what starts the core at every corner; pA once running} 1400 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 500 0 0 {name=MSU
 W=4
 L=1
@@ -363,25 +362,148 @@ C {lab_pin.sym} 1420 470 0 0 {name=l84 lab=PG}
 C {lab_pin.sym} 1380 500 0 0 {name=l85 lab=PG}
 C {lab_pin.sym} 1420 530 0 0 {name=l86 lab=NG}
 C {lab_pin.sym} 1420 500 0 0 {name=l87 lab=VSS}
-T {estimated wire load: NG spans the core and the sinks, each IB net crosses to its amplifier} 0 730 0 0 0.2 0.2 {}
-C {capa.sym} 0 800 0 0 {name=Cw_ng value=30f m=1}
-C {lab_pin.sym} 0 770 0 0 {name=l72 lab=NG}
-C {lab_pin.sym} 0 830 0 0 {name=l73 lab=VSS}
-C {capa.sym} 200 800 0 0 {name=Cw_pg value=10f m=1}
-C {lab_pin.sym} 200 770 0 0 {name=l74 lab=PG}
-C {lab_pin.sym} 200 830 0 0 {name=l75 lab=VSS}
-C {capa.sym} 400 800 0 0 {name=Cw_ib_a1 value=50f m=1}
-C {lab_pin.sym} 400 770 0 0 {name=l76 lab=IB_A1}
-C {lab_pin.sym} 400 830 0 0 {name=l77 lab=VSS}
-C {capa.sym} 600 800 0 0 {name=Cw_ib_a2 value=50f m=1}
-C {lab_pin.sym} 600 770 0 0 {name=l78 lab=IB_A2}
-C {lab_pin.sym} 600 830 0 0 {name=l79 lab=VSS}
-C {capa.sym} 800 800 0 0 {name=Cw_ib_a3 value=50f m=1}
-C {lab_pin.sym} 800 770 0 0 {name=l80 lab=IB_A3}
-C {lab_pin.sym} 800 830 0 0 {name=l81 lab=VSS}
-C {capa.sym} 1000 800 0 0 {name=Cw_ib_trim value=50f m=1}
-C {lab_pin.sym} 1000 770 0 0 {name=l82 lab=IB_TRIM}
-C {lab_pin.sym} 1000 830 0 0 {name=l83 lab=VSS}
-C {capa.sym} 1200 800 0 0 {name=Cw_ib_trim2 value=50f m=1}
-C {lab_pin.sym} 1200 770 0 0 {name=l92 lab=IB_TRIM2}
-C {lab_pin.sym} 1200 830 0 0 {name=l93 lab=VSS}
+T {row dummies: MDN1 and MDN2 close the nfet row, MDT1 to MDT4 fill its breaks between VR and VSS sources, MDP1 and MDP2 close the mirror row} 0 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MDN1
+W=10
+L=8
+nf=1
+mult=1
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 770 0 0 {name=l_mdn1a lab=VSS}
+C {lab_pin.sym} -20 800 0 0 {name=l_mdn1b lab=VSS}
+C {lab_pin.sym} 20 830 0 0 {name=l_mdn1c lab=VSS}
+C {lab_pin.sym} 20 800 0 0 {name=l_mdn1d lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MDN2
+W=10
+L=8
+nf=1
+mult=1
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 770 0 0 {name=l_mdn2a lab=VSS}
+C {lab_pin.sym} 180 800 0 0 {name=l_mdn2b lab=VSS}
+C {lab_pin.sym} 220 830 0 0 {name=l_mdn2c lab=VSS}
+C {lab_pin.sym} 220 800 0 0 {name=l_mdn2d lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MDT1
+W=10
+L=8
+nf=1
+mult=1
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 770 0 0 {name=l_mdt1a lab=VR}
+C {lab_pin.sym} 380 800 0 0 {name=l_mdt1b lab=VSS}
+C {lab_pin.sym} 420 830 0 0 {name=l_mdt1c lab=VSS}
+C {lab_pin.sym} 420 800 0 0 {name=l_mdt1d lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MDT2
+W=10
+L=8
+nf=1
+mult=1
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 770 0 0 {name=l_mdt2a lab=VR}
+C {lab_pin.sym} 580 800 0 0 {name=l_mdt2b lab=VSS}
+C {lab_pin.sym} 620 830 0 0 {name=l_mdt2c lab=VSS}
+C {lab_pin.sym} 620 800 0 0 {name=l_mdt2d lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MDT3
+W=10
+L=8
+nf=1
+mult=1
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 770 0 0 {name=l_mdt3a lab=VR}
+C {lab_pin.sym} 780 800 0 0 {name=l_mdt3b lab=VSS}
+C {lab_pin.sym} 820 830 0 0 {name=l_mdt3c lab=VSS}
+C {lab_pin.sym} 820 800 0 0 {name=l_mdt3d lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MDT4
+W=10
+L=8
+nf=1
+mult=1
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 770 0 0 {name=l_mdt4a lab=VR}
+C {lab_pin.sym} 980 800 0 0 {name=l_mdt4b lab=VSS}
+C {lab_pin.sym} 1020 830 0 0 {name=l_mdt4c lab=VSS}
+C {lab_pin.sym} 1020 800 0 0 {name=l_mdt4d lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MDP1
+W=4
+L=4
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 770 0 0 {name=l_mdp1a lab=VDD}
+C {lab_pin.sym} 1180 800 0 0 {name=l_mdp1b lab=VDD}
+C {lab_pin.sym} 1220 830 0 0 {name=l_mdp1c lab=VDD}
+C {lab_pin.sym} 1220 800 0 0 {name=l_mdp1d lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 800 0 0 {name=MDP2
+W=4
+L=4
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 770 0 0 {name=l_mdp2a lab=VDD}
+C {lab_pin.sym} 1380 800 0 0 {name=l_mdp2b lab=VDD}
+C {lab_pin.sym} 1420 830 0 0 {name=l_mdp2c lab=VDD}
+C {lab_pin.sym} 1420 800 0 0 {name=l_mdp2d lab=VDD}

@@ -63,3 +63,24 @@ proc finish {cell} {
     writeall force
     gds write $cell.gds
 }
+
+# place a kit PCell with its own origin at x y; the generator keeps no fixed box for a device without a
+# guard ring, so the instance is placed again by its origin
+proc device_at {name kind x y args} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$kind $name {*}$args
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $def child 0 0 parent ${x}um ${y}um
+    identify $name
+    select clear
+}
+
+# a substrate or well tap strip (psd or nsd) with its contacts up to metal1
+proc tap_strip {kind x1 y1 x2 y2} {
+    rect $kind $x1 $y1 $x2 $y2
+    rect [string map {sd sc} $kind] [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect locali [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
+    via locali metal1 [expr {$x1 + 0.25}] [expr {$y1 + 0.25}] [expr {$x2 - 0.25}] [expr {$y2 - 0.25}]
+}
