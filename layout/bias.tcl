@@ -253,5 +253,8 @@ foreach {x y plate net} {120.5 21.7 23.7 Y 137.5 20.5 24.2 X} {
     rect metal3 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
 }
 
+# name the core node on its riser, so that the start-up bench can probe it under a layout fault
+name_net VR metal3 157.0 16.0
+
 finish bias
 quit -noprompt

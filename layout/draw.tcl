@@ -84,3 +84,24 @@ proc tap_strip {kind x1 y1 x2 y2} {
     rect locali [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
     via locali metal1 [expr {$x1 + 0.25}] [expr {$y1 + 0.25}] [expr {$x2 - 0.25}] [expr {$y2 - 0.25}]
 }
+
+# read a drawn cell's box and its port rectangles from its own labels
+proc cell_ports {cell names} {
+    load $cell
+    select top cell
+    expand
+    set ports [dict create box [box values]]
+    foreach name $names {
+        if {[catch {findlabel $name}]} {
+            error "$cell has no port $name"
+        }
+        dict set ports $name [box values]
+    }
+    return $ports
+}
+
+# label an inner net on metal for the benches' probes, without a port
+proc name_net {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name FreeSans 0.3 $layer
+}

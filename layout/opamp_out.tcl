@@ -110,12 +110,6 @@ proc stack {from to x y} {
     via $from $to [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-# label an inner net on metal for the benches' probes, without a port
-proc name_net {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name FreeSans 0.3 $layer
-}
-
 # floorplan in um
 set vss_top 5.0
 set gate_n 7.5
