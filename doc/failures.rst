@@ -91,11 +91,26 @@ Latch start-up powered up already done
 
 Operating point with the bias off
    With the latch alone, a plain operating point found the bias off. A small nfet from PG to NG
-   (MSU) makes the zero-current state impossible at DC and carries under 0.1 nA once the core runs.
+   (MSU) leads the operating point to the running state and carries under 0.1 nA once the core
+   runs. It does not make the zero-current state impossible (see MSU alone at -40 C).
 
 MSU alone starts too slowly
    Used in place of the latch, MSU injected 0.3 nA at ss, -40 C, 1.7 V, and the outputs were still
-   at 0.13 nA after 100 us. The latch gives the power-up kick, and MSU only rules out the off state.
+   at 0.13 nA after 100 us. The latch gives the power-up kick, and MSU only helps the operating point.
+
+MSU alone at -40 C
+   The schematic's note said that MSU makes the zero-current state no DC solution. A run with the
+   latch disabled showed the core staying off at ss, -40 C, 1.7 V (5.5 uV on VR against 50.3 mV
+   running), so the note was wrong there. The circuit is unchanged, because the latch starts the
+   core at every corner, and the note now says that MSU helps the latch and that the latch starts
+   the core.
+
+Start-up row that a dead bias passed
+   The startup bench took its 1 % band about the core's own last sample, so a core that never
+   started settled at once on its zero level: 0.18 us, met, with the latch disabled. The bench
+   now takes the band about the running level that the operating point finds, and a running
+   level under 20 mV reads the whole run. The planted fault startup_latch_off (MS's gate on Y)
+   then reads 90 us at ss_n40C_1v70 against 0 us on the good cell.
 
 Trim DAC
 --------
@@ -249,6 +264,65 @@ Generated devices rescaled when read back
    came out with broken contact arrays (thousands of licon and mcon errors in A1 and A2, and extra
    devices in LVS). The top now reads both cells from their GDS with gds readonly, so they are
    written exactly as drawn.
+
+Layout of the other cells
+-------------------------
+
+Ratio difference read four times too high
+   The first diff_network_ratio deck printed 100 (R4a/R3a - R4b/R3b), a difference of two ratios
+   near 4, and read 1.23 % at 3 sigma. It now prints the difference in percent of the mean ratio,
+   0.307 % over 30 samples on the drawn network.
+
+Pair ring against the cascode ring
+   A3's 40 um pair PCell abutted the 100 um MCBC and shared one ring side whose contacts lay on
+   another pitch (licon.2). The pair stands 0.5 um apart, with its ring joined on local
+   interconnect and the n-wells merged.
+
+Latch-up distance in A3's pair and M6
+   A 10 x 40 um pair left its middle diffusion more than 15 um from an n-tap (LU.3), and M6 as one
+   8-finger PCell was too wide (LU.2). The pair is now eight 20 um fingers a device, laid ABBABAAB
+   with a dummy finger at each end, and M6 is two PCells of four fingers.
+
+Vias without cuts
+   In the bias cell, vias drawn with cut areas of 0.15 to 0.2 um got no cuts, because Magic needs at
+   least 0.26 um for via1, 0.28 um for via2 and 0.32 um for via3. Every NG gate was open (LVS saw 61
+   nets), and the start-up nfets' sources reached VSS only through the substrate. The cuts are now
+   0.3 um for via1 and via2 and 0.4 um for via3.
+
+R1 length from another model set
+   R1 moved from W 2 to res_high_po_1p41. Its length was first fitted with the kit's .lib and came
+   out at L 54.88, which set 2.8 % more current, because signoff loads the kit's combined models,
+   where the plain and the 1p41 resistor differ. Fitted on signoff's own models it is L 56.05
+   (13187 ohm, the value of W 2 L 80).
+
+MiM tap and metal3 area in the bias cell
+   The top-plate via pads sat within 1.34 um of the capacitors (capm.11, capm.2b), and the via-stack
+   pads were under metal3's minimum area (met3.6). The capacitors moved 0.5 um up and the pads are
+   0.7 x 0.7 um.
+
+Notches on one metal2 track
+   In trim_dac, via patches on one metal2 track left 0.005 um notches (56 met2.2 errors). The risers
+   moved 0.9 um from the drops.
+
+Latch-up distance in the trim cell's top band
+   The 20 um fingers of the tail and cascode-bias devices lay more than 15 um from an n-tap (LU.3).
+   A second n-tap strip runs above their gate contacts, joined to VDD at its left end.
+
+Risers shorted to the rails they cross
+   A riser with a via at both ends would have joined TRIM, VCM, OUTP and OUTN to the rails that it
+   crosses. Each riser now takes the list of heights where it has a via.
+
+Schematic faults that no longer reach the simulation
+   Once A3 and the difference network were simulated from their layout, the planted faults that
+   patched their schematics (three Miller units shorted, one R3b unit hanging) changed only the LVS
+   source, and would have failed LVS instead of pm_a3 and model_gain_error. Both faults now patch
+   the layout scripts: three Miller top plates without their metal4 tab (pm_a3 45.2 degrees in the
+   block loop bench at tt) and IN1 dropped onto two of R3b's units (ratio_b 8).
+
+Probe lost under a layout fault
+   With the bias drawn and a layout fault planted, LVS no longer matches and the extracted nets keep
+   Magic's own names, so the startup bench's probe of VR found no vector and the run failed instead
+   of the row. VR is labelled on its riser in the bias layout.
 
 Model
 -----
