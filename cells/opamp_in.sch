@@ -78,6 +78,17 @@ C {lab_pin.sym} 420 530 0 0 {name=l37 lab=TRIMN}
 C {lab_pin.sym} 380 500 0 0 {name=l38 lab=INN}
 C {lab_pin.sym} 420 470 0 0 {name=l39 lab=TAIL}
 C {lab_pin.sym} 420 500 0 0 {name=l40 lab=VDD}
+T {end dummies of the quad rows, gates off at VDD} 740 410 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 500 0 0 {name=MDP W=95 L=6 nf=2 mult=1 ad=13.775 as=13.775 pd=95.58 ps=95.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 530 0 0 {name=l115 lab=TRIMP}
+C {lab_pin.sym} 780 500 0 0 {name=l116 lab=VDD}
+C {lab_pin.sym} 820 470 0 0 {name=l117 lab=TRIMP}
+C {lab_pin.sym} 820 500 0 0 {name=l118 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 500 0 0 {name=MDN W=95 L=6 nf=2 mult=1 ad=13.775 as=13.775 pd=95.58 ps=95.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 530 0 0 {name=l119 lab=TRIMN}
+C {lab_pin.sym} 1180 500 0 0 {name=l120 lab=VDD}
+C {lab_pin.sym} 1220 470 0 0 {name=l121 lab=TRIMN}
+C {lab_pin.sym} 1220 500 0 0 {name=l122 lab=VDD}
 T {mirror load from the flicker sizing: W L 760 um2 for its 0.15 mV offset share, L=2 for the highest mirror pole} -60 910 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=M3 W=380 L=2 nf=8 mult=1 ad=55.1 as=68.875 pd=382.32 ps=477.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l41 lab=D3}
@@ -115,6 +126,18 @@ C {lab_pin.sym} 2020 970 0 0 {name=l61 lab=OUT}
 C {lab_pin.sym} 1980 1000 0 0 {name=l62 lab=TRIMP}
 C {lab_pin.sym} 2020 1030 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 2020 1000 0 0 {name=l64 lab=VSS}
+T {end dummies of the load row, gates off at VSS} 2340 910 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1000 0 0 {name=MDL W=95 L=2 nf=2 mult=1 ad=13.775 as=13.775 pd=95.58 ps=95.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 970 0 0 {name=l123 lab=S3}
+C {lab_pin.sym} 2380 1000 0 0 {name=l124 lab=VSS}
+C {lab_pin.sym} 2420 1030 0 0 {name=l125 lab=S3}
+C {lab_pin.sym} 2420 1000 0 0 {name=l126 lab=VSS}
+T {gates off at VSS where M3 and M4 units meet in the load row} 2740 910 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 1000 0 0 {name=MDS W=190 L=2 nf=4 mult=1 ad=27.55 as=27.55 pd=191.16 ps=191.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 970 0 0 {name=l127 lab=S3}
+C {lab_pin.sym} 2780 1000 0 0 {name=l128 lab=VSS}
+C {lab_pin.sym} 2820 1030 0 0 {name=l129 lab=S4}
+C {lab_pin.sym} 2820 1000 0 0 {name=l130 lab=VSS}
 T {4.9 kohm from the flicker sizing: the largest drop that leaves M4 and M4C room at ff, the widest drawn res_high_po for matching} -60 1410 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 1500 0 0 {name=R3 L=86 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1470 0 0 {name=l65 lab=S3}

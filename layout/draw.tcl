@@ -9,10 +9,12 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# a port of the top cell, drawn and labelled on metal
+# a port of the top cell, drawn and labelled on its own layer
+# Name the layer in the label's justification form: with a font, Magic puts the label on the
+# topmost metal under it, which is another net where a strap crosses the pin.
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
-    label $name FreeSans 0.4 $layer
+    label $name c $layer
     port make
 }
 
@@ -100,8 +102,8 @@ proc cell_ports {cell names} {
     return $ports
 }
 
-# label an inner net on metal for the benches' probes, without a port
+# label an inner net on its own layer for the benches' probes, without a port
 proc name_net {name layer x y} {
     box ${x}um ${y}um ${x}um ${y}um
-    label $name FreeSans 0.3 $layer
+    label $name c $layer
 }

@@ -10,21 +10,6 @@ gds read ../gain_network.gds
 # room between the cells for the jogs of OUT and INN
 set gap 10.0
 
-# read a cell's box and its port rectangles from its own labels
-proc cell_ports {cell names} {
-    load $cell
-    select top cell
-    expand
-    set ports [dict create box [box values]]
-    foreach name $names {
-        if {[catch {findlabel $name}]} {
-            error "input_stage: $cell has no port $name"
-        }
-        dict set ports $name [box values]
-    }
-    return $ports
-}
-
 set amplifier [cell_ports opamp_in {VDD VSS INP INN OUT IBIAS TRIMP TRIMN}]
 set network [cell_ports gain_network {VSS OUT1 FB1 FB2 OUT2}]
 
@@ -100,22 +85,36 @@ foreach {side x flip near} [list 1 0 0 $amplifier_width 2 $a2_x 1 $a2_x] {
     }
     join_pins [moved $amplifier OUT $x $flip] [moved $network OUT$side $network_x 0] $out_jog metal3
     join_pins [moved $amplifier INN $x $flip] [moved $network FB$side $network_x 0] $inn_jog metal4
+    lassign [moved $amplifier OUT $x $flip] - low - high
+    set out_x($side) $out_jog
+    set out_y($side) [expr {($low + $high) / 2.0}]
 }
 
-# rails across the gaps
-lassign [moved $amplifier VDD 0 0] x1 y1 x2 y2
-rect metal2 0 $y1 $width $y2
-lassign [moved $amplifier VSS 0 0] x1 y1 x2 y2
-rect metal2 0 $y1 $width $y2
+# OUT1 and OUT2 up the gaps to the top edge, on metal4 over the FB wire and metal3 at the edge
+set top [lindex [moved $amplifier VDD 0 0] 3]
+set hop [expr {$top - 18.0}]
+foreach side {1 2} {
+    set x $out_x($side)
+    wire metal4 2.0 $x $out_y($side) $x $hop
+    foreach y [list $out_y($side) $hop] {
+        via metal3 metal4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    }
+    wire metal3 2.0 $x $hop $x [expr {$top - 1.0}]
+    pin OUT$side metal3 [expr {$x - 1.0}] [expr {$top - 2.0}] [expr {$x + 1.0}] $top
+}
 
-# ports of the input stage, on the amplifiers' own pins
+# rails over the full width
+lassign [moved $amplifier VDD 0 0] x1 y1 x2 y2
+pin VDD metal2 0 $y1 $width $y2
+lassign [moved $amplifier VSS 0 0] x1 y1 x2 y2
+pin VSS metal2 0 $y1 $width $y2
+
+# bottom-edge ports, on the amplifiers' own pins
 foreach {side x flip} [list 1 0 0 2 $a2_x 1] {
-    foreach {name port} [list INP [expr {$side == 1 ? "INP" : "INN"}] IBIAS IB_A$side TRIMP TRIMP$side TRIMN TRIMN$side OUT OUT$side] {
+    foreach {name port} [list INP [expr {$side == 1 ? "INP" : "INN"}] IBIAS IB_A$side TRIMP TRIMP$side TRIMN TRIMN$side] {
         pin $port metal3 {*}[moved $amplifier $name $x $flip]
     }
 }
-pin VDD metal2 {*}[moved $amplifier VDD 0 0]
-pin VSS metal2 {*}[moved $amplifier VSS 0 0]
 
 finish input_stage
 quit -noprompt

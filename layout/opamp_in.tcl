@@ -10,7 +10,9 @@ load opamp_in -force
 proc fet {name kind x y w l nf args} {
     set centre [device $name sky130_fd_pr__$kind $x $y w $w l $l nf $nf guard 1 {*}$args]
     set ::geometry($name) [list {*}$centre $w $l $nf [string index $kind 0]]
-    return [expr {2 * [lindex $centre 0] - $x}]
+    lassign [cellname property [instance list celldef $name] FIXED_BBOX] left bottom right top
+    set ::top($name) [expr {$y + $top - $bottom}]
+    return [expr {$x + $right - $left}]
 }
 
 # place a resistor array turned a quarter clockwise, fixed box lower-left at x y, and return its centre
@@ -37,38 +39,57 @@ proc stripes {name parity} {
 }
 
 # connect stripes to a metal2 track at height y
-proc tap {name parity y} {
-    foreach i [stripes $name $parity] {
+proc tap_stripes {name list y} {
+    foreach i $list {
         set x [stripe $name $i]
         via metal1 metal2 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
     }
 }
 
-# join the gate contacts of one side on metal1 and run stubs from the first and last gate to a line
-proc gates {name side line} {
+proc tap {name parity y} {
+    tap_stripes $name [stripes $name $parity] $y
+}
+
+# join the gate contacts of fingers first to last on one side, and run stubs from the end gates to a line
+proc gate_group {name first last side line} {
     lassign $::geometry($name) x y w l nf type
     if {$type eq "p"} {lassign {0.22 0.42} near far} else {lassign {0.18 0.37} near far}
     set sign [expr {$side eq "top" ? 1 : -1}]
     set inner [expr {$y + $sign * ($w / 2.0 + $near)}]
     set outer [expr {$y + $sign * ($w / 2.0 + $far)}]
-    rect metal1 [expr {[stripe $name 0] + 0.165}] [expr {min($inner, $outer)}] \
-        [expr {[stripe $name $nf] - 0.165}] [expr {max($inner, $outer)}]
-    foreach j [lsort -unique -integer [list 0 [expr {$nf - 1}]]] {
+    rect metal1 [expr {[stripe $name $first] + 0.165}] [expr {min($inner, $outer)}] \
+        [expr {[stripe $name [expr {$last + 1}]] - 0.165}] [expr {max($inner, $outer)}]
+    foreach j [lsort -unique -integer [list $first $last]] {
         set gate [expr {([stripe $name $j] + [stripe $name [expr {$j + 1}]]) / 2.0}]
         wire metal1 0.5 $gate $outer $gate $line
     }
 }
 
-# tie a dummy's stripes and gate contacts together with metal1 bars that reach out to its rings
-proc dummy {name sides} {
-    lassign $::geometry($name) x y w
-    set x1 [expr {[stripe $name 0] - 0.115}]
-    set x2 [expr {[stripe $name 1] + 0.115}]
-    foreach side $sides {
-        set sign [expr {$side eq "top" ? 1 : -1}]
-        set inner [expr {$y + $sign * ($w / 2.0 - 0.3)}]
-        set outer [expr {$y + $sign * ($w / 2.0 + 0.95)}]
-        rect metal1 $x1 [expr {min($inner, $outer)}] $x2 [expr {max($inner, $outer)}]
+proc gates {name side line} {
+    gate_group $name 0 [expr {[lindex $::geometry($name) 4] - 1}] $side $line
+}
+
+# tie the gate contact of a dummy finger to the guard ring beside it, through a contact of its own
+proc dummy_gate {name finger side} {
+    lassign $::geometry($name) x y w l nf type
+    lassign [expr {$type eq "p" ? {0.22 0.83} : {0.18 0.785}}] near edge
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    set inner [expr {$y + $sign * ($w / 2.0 + $near)}]
+    set ring [expr {$y + $sign * ($w / 2.0 + $edge)}]
+    set x1 [expr {[stripe $name $finger] + 0.165}]
+    set x2 [expr {[stripe $name [expr {$finger + 1}]] - 0.165}]
+    rect metal1 $x1 [expr {min($inner, $ring)}] $x2 [expr {max($inner, $ring)}]
+    set middle [expr {($x1 + $x2) / 2.0}]
+    via locali metal1 [expr {$middle - 0.3}] [expr {$ring - 0.085}] [expr {$middle + 0.3}] [expr {$ring + 0.085}]
+}
+
+# carry every stripe of a row on metal1 across the ring to the row above, which has the same nets
+proc join_rows {lower upper} {
+    lassign $::geometry($lower) x y w l nf
+    set y2 [expr {[lindex $::geometry($upper) 1] - [lindex $::geometry($upper) 2] / 2.0}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [stripe $lower $i]
+        rect metal1 [expr {$xs - 0.115}] [expr {$y + $w / 2.0 - 0.2}] [expr {$xs + 0.115}] [expr {$y2 + 0.2}]
     }
 }
 
@@ -102,78 +123,102 @@ proc stack {from to x y} {
 
 # floorplan in um
 set vss_top 5.0
-set vdd_bottom 178.0
+set vdd_bottom 181.0
 set nfet_bottom 10.0
 set pfet_bottom 70.0
 set gate_n 7.5
 set near_c1 68.0
 set far_c1 66.0
 set inn_run 64.0
-set near_c2 173.5
-set far_c2 175.5
+set near_c2 176.5
+set far_c2 178.5
 
 # input pair
 # M1 and M2 form a cross-coupled quad (M1 upper left and lower right) in one n-well, so a linear
-# gradient of threshold or oxide in either direction cancels. Dummy columns at both ends give the
-# outer fingers the same poly and diffusion surroundings as the inner ones.
-set quad_w 47.5
-set row_low $pfet_bottom
-set row_high [expr {$pfet_bottom + $quad_w + 1.66}]
-set x 0.5
-set x [fet QDLL pfet_01v8_lvt $x $row_low $quad_w 6 1 viagt 100]
-set x [fet QBL pfet_01v8_lvt $x $row_low $quad_w 6 5 viagt 100]
-set x [fet QAL pfet_01v8_lvt $x $row_low $quad_w 6 5 viagt 100]
-set quad_right [fet QDRL pfet_01v8_lvt $x $row_low $quad_w 6 1 viagt 100]
-set x 0.5
-set x [fet QDLH pfet_01v8_lvt $x $row_high $quad_w 6 1 viagb 100]
-set x [fet QAH pfet_01v8_lvt $x $row_high $quad_w 6 5 viagb 100]
-set x [fet QBH pfet_01v8_lvt $x $row_high $quad_w 6 5 viagb 100]
-fet QDRH pfet_01v8_lvt $x $row_high $quad_w 6 1 viagb 100
+# gradient of threshold or oxide in either direction cancels. Each quadrant is two rows of 23.75 um
+# fingers, so that no p diffusion lies more than 15 um from the rings (LU.3), and each row is one
+# PCell of 12 fingers: a dummy, five of one device, five of the other and a dummy, so the outer
+# active fingers see the same poly and diffusion as the inner ones. The two halves of a row share
+# their middle tail stripe, which leaves each dummy on the drain beside it (MDP, MDN), gate off at
+# VDD. The two rows of a quadrant pair carry their stripes straight across the ring between them and
+# take their gates out at the far sides, Q1 and Q2 into a channel of their own.
+set quad_w 23.75
+set quad_gap 3.0
+set quad_right [fet Q0 pfet_01v8_lvt 0.5 $pfet_bottom $quad_w 6 12 topc 0 viagl 100 viagr 100]
+fet Q1 pfet_01v8_lvt 0.5 $top(Q0) $quad_w 6 12 botc 0 viagl 100 viagr 100
+fet Q2 pfet_01v8_lvt 0.5 [expr {$top(Q1) + $quad_gap}] $quad_w 6 12 topc 0 viagl 100 viagr 100
+fet Q3 pfet_01v8_lvt 0.5 $top(Q2) $quad_w 6 12 botc 0 viagl 100 viagr 100
+set quad_top $top(Q3)
+join_rows Q0 Q1
+join_rows Q2 Q3
+rect nwell 0.235 $top(Q1) [expr {$quad_right + 0.265}] [expr {$top(Q1) + $quad_gap}]
 
-# dummies: every terminal on VDD, through the middle ring and a stub to the rail
-foreach {low high} {QDLL QDLH QDRL QDRH} {
-    dummy $low {top bottom}
-    dummy $high {top bottom}
-    lassign $::geometry($high) x y
-    rect metal1 [expr {$x - 0.75}] [expr {$y + $quad_w / 2.0}] [expr {$x + 0.75}] [expr {$vdd_bottom + 4}]
-    via metal1 metal2 [expr {$x - 0.55}] [expr {$vdd_bottom + 1}] [expr {$x + 0.55}] [expr {$vdd_bottom + 4}]
+# dummy gates to the rings, and the rings to VDD up both sides
+foreach {name side} {Q0 bottom Q1 top Q2 bottom Q3 top} {
+    foreach finger {0 11} {dummy_gate $name $finger $side}
 }
-rect metal1 0.6 [expr {$row_high - 0.115}] [expr {$quad_right - 0.1}] [expr {$row_high + 0.115}]
+foreach {x1 x2 x3} [list 0.385 0.615 1.885 [expr {$quad_right + 0.115}] [expr {$quad_right - 0.115}] [expr {$quad_right - 1.385}]] {
+    rect metal1 [expr {min($x1, $x2)}] [expr {$pfet_bottom + 1.0}] [expr {max($x1, $x2)}] [expr {$quad_top + 0.5}]
+    rect metal1 [expr {min($x1, $x3)}] [expr {$quad_top + 0.5}] [expr {max($x1, $x3)}] [expr {$vdd_bottom + 4}]
+    set middle [expr {($x1 + $x3) / 2.0}]
+    via metal1 metal2 [expr {$middle - 0.45}] [expr {$vdd_bottom + 1}] [expr {$middle + 0.45}] [expr {$vdd_bottom + 3.8}]
+}
 
 # pair tracks, each row on its own, joined by metal3
 set tail_high 158.5
 set trimp_high 140.0
 set trimn_high 137.5
 set tail_low 100.0
-set trimp_low 95.0
+set trimp_low 92.5
 set trimn_low 90.0
-set first [expr {[stripe QAH 0] - 0.5}]
-set last [expr {[stripe QBH 5] + 0.5}]
+set first [expr {[stripe Q0 0] - 0.5}]
+set last [expr {[stripe Q0 12] + 0.5}]
 track $trimp_high $first $last
 track $trimn_high $first $last
 track $trimp_low $first $last
 track $trimn_low $first $last
 track $tail_low $first $last
-tap QAH 0 $tail_high
-tap QBH 0 $tail_high
-tap QAH 1 $trimp_high
-tap QBH 1 $trimn_high
-tap QAL 0 $tail_low
-tap QBL 0 $tail_low
-tap QAL 1 $trimp_low
-tap QBL 1 $trimn_low
+tap_stripes Q2 {0 1 3 5} $trimp_high
+tap_stripes Q3 {2 4 6 8 10} $tail_high
+tap_stripes Q2 {7 9 11 12} $trimn_high
+tap_stripes Q0 {0 1 3 5} $trimn_low
+tap_stripes Q1 {2 4 6 8 10} $tail_low
+tap_stripes Q0 {7 9 11 12} $trimp_low
 
 # pair gates: upper row to the channel below VDD, lower row to the channel above the nfets
 set inp_x 30.0
 set inn_x 27.0
-gates QAH top $near_c2
-gates QBH top $far_c2
-gates QBL bottom $near_c1
-gates QAL bottom $far_c1
-line $near_c2 [expr {[stripe QAH 0] + 0.165}] [expr {[stripe QAH 5] - 0.165}]
-line $far_c2 [expr {$inn_x - 0.5}] [expr {[stripe QBH 5] - 0.165}]
-line $near_c1 [expr {[stripe QBL 0] + 0.165}] [expr {[stripe QBL 5] - 0.165}]
-line $far_c1 [expr {$inp_x - 0.5}] [expr {[stripe QAL 5] - 0.165}]
+gate_group Q3 1 5 top $near_c2
+gate_group Q3 6 10 top $far_c2
+gate_group Q0 1 5 bottom $near_c1
+gate_group Q0 6 10 bottom $far_c1
+line $near_c2 [expr {[stripe Q3 1] + 0.165}] [expr {[stripe Q3 6] - 0.165}]
+line $far_c2 [expr {$inn_x - 0.5}] [expr {[stripe Q3 11] - 0.165}]
+line $near_c1 [expr {[stripe Q0 1] + 0.165}] [expr {[stripe Q0 6] - 0.165}]
+line $far_c1 [expr {$inp_x - 0.5}] [expr {[stripe Q0 11] - 0.165}]
+
+# middle channel: each half of a line takes the stubs from one side, and metal3 joins the halves
+set low_line [expr {$top(Q1) + 1.0}]
+set high_line [expr {$low_line + 1.0}]
+set split [stripe Q1 6]
+set inp_join 45.0
+set inn_join 48.0
+gate_group Q1 1 5 top $low_line
+gate_group Q1 6 10 top $low_line
+gate_group Q2 1 5 bottom $high_line
+gate_group Q2 6 10 bottom $high_line
+line $low_line [expr {[stripe Q1 1] + 0.165}] [expr {$split - 0.165}]
+line $low_line [expr {$split + 0.165}] [expr {[stripe Q1 11] - 0.165}]
+line $high_line [expr {[stripe Q2 1] + 0.165}] [expr {$split - 0.165}]
+line $high_line [expr {$split + 0.165}] [expr {[stripe Q2 11] - 0.165}]
+stack metal1 metal3 $inn_x $low_line
+stack metal1 metal3 $inp_x $high_line
+riser $inp_join $far_c1 $low_line
+stack metal1 metal3 $inp_join $far_c1
+stack metal1 metal3 $inp_join $low_line
+riser $inn_join $high_line $far_c2
+stack metal1 metal3 $inn_join $high_line
+stack metal1 metal3 $inn_join $far_c2
 
 # bias, tail and second-stage pfets
 # The cascodes (gate IBIAS) and the PB-gated sources share one row of 100 um fingers, so the nets
@@ -313,20 +358,21 @@ stack metal1 metal2 $a1 $pad_bottom
 stack metal1 metal2 $a2 $pad_bottom
 wire metal2 1.0 $a1 $pad_bottom $a2 $pad_bottom
 
-# M3 and M4 interleave as two-finger units in the order ABBAABBA (A M3, B M4) with a dummy at each
-# end, so that both share one centroid. Each unit keeps its source outside, because S3 and S4 differ.
-set load_w 47.5
+# M3 and M4 interleave as two-finger units in the order ABBAABBA (A M3, B M4) in two rows of
+# 23.75 um fingers, one PCell of 22 fingers each, so that both share one centroid and no n diffusion
+# lies more than 15 um from the rings (LU.2). Each unit keeps its source outside, because S3 and S4
+# differ, so a finger with its gate off at VSS (MDS) stands where an A unit meets a B unit, and the
+# end fingers are dummies on S3 (MDL). Every finger then sees the same poly and diffusion. The upper
+# row carries its stripes down to the lower one and takes its gates out at the top.
+set load_w 23.75
 set res_right [expr {2 * $rx - 0.5}]
 bridge [expr {$res_right + 0.25}] 20.0
-set x [expr {$res_right + 0.5}]
-set x [fet NDL nfet_01v8_lvt $x $nfet_bottom $load_w 2 1 viagt 100]
-set units {}
-foreach side {A B B A A B B A} k {0 1 2 3 4 5 6 7} {
-    set name U$k$side
-    lappend units $name
-    set x [fet $name nfet_01v8_lvt $x $nfet_bottom $load_w 2 2]
-}
-set x [fet NDR nfet_01v8_lvt $x $nfet_bottom $load_w 2 1 viagt 100]
+set load_left [expr {$res_right + 0.5}]
+set load_right [fet L0 nfet_01v8_lvt $load_left $nfet_bottom $load_w 2 22 topc 0 viagl 100 viagr 100]
+fet L1 nfet_01v8_lvt $load_left $top(L0) $load_w 2 22 botc 0 viagl 100 viagr 100
+set load_top $top(L1)
+join_rows L0 L1
+set x $load_right
 
 # cascodes, MCBD, M6 and RZ differ in height, so each stands 0.5 um apart with its ring joined on locali
 bridge [expr {$x + 0.25}] 45.0
@@ -344,11 +390,19 @@ set rz_trimp [expr {$zx - 13.5}]
 set rz_cz [expr {$zx + 13.5}]
 set cz_x $rz_cz
 
-foreach name {NDL NDR} {
-    dummy $name {top bottom}
-    lassign $::geometry($name) x y
-    rect metal1 [expr {$x - 0.75}] 2.0 [expr {$x + 0.75}] [expr {$y - $load_w / 2.0}]
-    via metal1 metal2 [expr {$x - 0.55}] 1.0 [expr {$x + 0.55}] 4.0
+# load dummies and separators to the outer rings, and the rings down both sides to VSS
+foreach finger {0 3 8 13 18 21} {
+    dummy_gate L0 $finger bottom
+    dummy_gate L1 $finger top
+}
+foreach {x1 x2} [list [expr {$load_left - 0.115}] [expr {$load_left + 0.115}] [expr {$load_right + 0.115}] [expr {$load_right - 0.115}]] {
+    rect metal1 [expr {min($x1, $x2)}] 0.5 [expr {max($x1, $x2)}] [expr {$load_top - 1.0}]
+}
+foreach x [list [expr {$load_left - 1.0}] [expr {$load_right + 1.0}]] {
+    rect metal1 [expr {$x - 1.0}] 0.5 [expr {$x + 1.0}] 4.5
+}
+foreach x [list [expr {$load_left - 1.0}] [expr {$load_right + 1.0}]] {
+    via metal1 metal2 [expr {$x - 0.8}] 1.0 [expr {$x + 0.8}] 4.0
 }
 
 set vss_y 12.0
@@ -367,10 +421,10 @@ set tail_x 65.0
 set scb_x 103.5
 set vcn_local 97.5
 
-track $s3_y [expr {$a1 - 0.5}] [expr {[stripe U7A 2] + 0.5}]
-track $s4_y [expr {$b1 - 0.5}] [expr {[stripe U6B 2] + 0.5}]
-track $d3_y [expr {[stripe U0A 1] - 0.5}] [expr {[stripe M3C 2] + 0.5}]
-track $d4_y [expr {[stripe U1B 1] - 0.5}] [expr {[stripe M4C 2] + 0.5}]
+track $s3_y [expr {$a1 - 0.5}] [expr {[stripe L0 22] + 0.5}]
+track $s4_y [expr {$b1 - 0.5}] [expr {[stripe L0 18] + 0.5}]
+track $d3_y [expr {[stripe L0 2] - 0.5}] [expr {[stripe M3C 2] + 0.5}]
+track $d4_y [expr {[stripe L0 5] - 0.5}] [expr {[stripe M4C 2] + 0.5}]
 track $trimn_n [expr {$trimn_x - 0.5}] [expr {[stripe M3C 1] + 0.5}]
 track $trimp_n [expr {$trimp_x - 0.5}] [expr {$zx - 13.0}]
 track $vcn_n [expr {$vcn_x - 0.5}] [expr {[stripe MCBD 1] + 0.5}]
@@ -378,15 +432,10 @@ track $scb_y [expr {[stripe MCBD 0] - 0.5}] [expr {$scb_x + 0.5}]
 track $out_n [expr {[stripe M6 1] - 0.5}] [expr {[stripe M6 7] + 0.5}]
 track $vss_y [expr {$m6_left - 0.3}] [expr {[stripe M6 8] + 0.5}]
 
-foreach name $units {
-    if {[string index $name end] eq "A"} {
-        tap $name 0 $s3_y
-        tap $name 1 $d3_y
-    } else {
-        tap $name 0 $s4_y
-        tap $name 1 $d4_y
-    }
-}
+tap_stripes L0 {0 1 3 9 11 13 19 21 22} $s3_y
+tap_stripes L0 {2 10 12 20} $d3_y
+tap_stripes L0 {4 6 8 14 16 18} $s4_y
+tap_stripes L0 {5 7 15 17} $d4_y
 tap M3C 0 $d3_y
 tap M3C 1 $trimn_n
 tap M4C 0 $d4_y
@@ -402,10 +451,15 @@ rect metal1 [expr {$m6_left - 0.2}] [expr {$vss_y - 0.4}] [expr {[stripe M6 0] +
 foreach x {110.0 130.0} {wire metal2 1.0 $x $vss_y $x 2.5}
 
 # nfet gates down to the channel above VSS
-foreach name $units {gates $name bottom $gate_n}
+set gate_upper [expr {$load_top + 1.86}]
+foreach {first last} {1 2 4 7 9 12 14 17 19 20} {
+    gate_group L0 $first $last bottom $gate_n
+    gate_group L1 $first $last top $gate_upper
+}
+line $gate_upper [expr {[stripe L1 1] + 0.165}] [expr {[stripe L1 21] - 0.165}]
 foreach name {M3C M4C MCBD} {gates $name bottom $gate_n}
 gates M6 bottom $gate_n
-line $gate_n [expr {[stripe U0A 0] + 0.165}] [expr {[stripe U7A 2] - 0.165}]
+line $gate_n [expr {[stripe L0 1] + 0.165}] [expr {[stripe L0 21] - 0.165}]
 line $gate_n [expr {[stripe M3C 0] + 0.165}] [expr {[stripe MCBD 1] - 0.165}]
 line $gate_n [expr {[stripe M6 0] + 0.165}] [expr {$zx - 13.2}]
 
@@ -461,6 +515,7 @@ pin INN metal3 [expr {$width - 2.5}] [expr {$inn_run - 1.5}] $width [expr {$inn_
 riser $trimn_x 0 $trimn_high
 foreach y [list $trimn_high $trimn_low $trimn_n] {via2 $trimn_x $y}
 stack metal1 metal3 $trimn_x $gate_n
+stack metal1 metal3 $trimn_x $gate_upper
 
 riser $trimp_x 0 $trimp_high
 foreach y [list $trimp_high $trimp_low $trimp_n] {via2 $trimp_x $y}
