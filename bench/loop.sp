@@ -12,12 +12,27 @@ XTRIM1 vdd 0 ref inp ib_trim1 trim0 trim1 trim2 trim3 trim4 trim5 trimp1 trimn1 
 XTRIM2 vdd 0 ref inn ib_trim2 0 0 0 0 0 vdd trimp2 trimn2 trim_dac
 
 * wire estimates of input_stage and ina, which this copy must carry as well
-Cw_fb1 fb1 0 3f
-Cw_fb2 fb2 0 3f
-Cw_jog1 out1 0 3f
-Cw_jog2 out2 0 3f
-Cw_out1 out1 0 30f
-Cw_out2 out2 0 30f
+Cw_fb1 fb1 0 0.5f
+Cw_fb2 fb2 0 0.5f
+Cw_jog1 out1 0 12f
+Cw_jog2 out2 0 12f
+Cw_out1 out1 0 51f
+Cw_out2 out2 0 45f
+Cw_pos pos 0 83f
+Cw_neg neg 0 65f
+Cw_out out 0 33f
+Cw_ref ref 0 142f
+Cw_inp inp 0 20f
+Cw_inn inn 0 78f
+Cw_ib_a1 ib_a1 0 80f
+Cw_ib_a2 ib_a2 0 43f
+Cw_ib_a3 ib_a3 0 31f
+Cw_ib_trim1 ib_trim1 0 89f
+Cw_ib_trim2 ib_trim2 0 54f
+Cw_trimp1 trimp1 0 7f
+Cw_trimn1 trimn1 0 8f
+Cw_trimp2 trimp2 0 31f
+Cw_trimn2 trimn2 0 27f
 
 * probes: a series voltage and a shunt current into the load side
 Vprobe1 out1 a1 DC 0 AC 0

@@ -16,14 +16,16 @@ set trim [cell_ports trim_dac {VDD VSS REF VCM IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRI
 load ina -force
 
 # floorplan in um
-# The input stage, the difference network and A3 stand in one row on a common VSS rail, with the
-# outputs on the right. Below the row, the trim cells sit under A1 and A2 and the bias under the
-# difference network, all on the VSS strap. The channel between the rows carries the inputs, the trim
-# outputs, the bias currents and REF; the channel above the row carries OUT1, OUT2, OUT and REF.
+# The input stage and the difference network stand in the upper row on a common VSS rail. Below the
+# input stage, the trim cells sit under A1 and toward A2 on the VSS strap, with room for the clock
+# logic between them. Under the difference network, A3 stands on the bias, so that A3's output
+# reaches the right edge directly. The channel between the rows carries the inputs, the trim outputs,
+# the bias currents, REF and A3's inputs; the channel above the input stage carries OUT1 and OUT2.
 set strap 12.0
 set margin 10.0
 set gap 10.0
-set channel 24.0
+set side_gap 22.0
+set stack_gap 3.0
 set top_channel 9.0
 set right_margin 11.0
 
@@ -37,22 +39,39 @@ lassign [size $network] net_w net_h
 lassign [size $bias] bias_w bias_h
 lassign [size $trim] trim_w trim_h
 
-set trim_y $strap
-set trim1_x $margin
-set trim2_x [expr {$margin + $stage_w - $trim_w}]
 set stage_x $margin
-set stage_y [expr {$trim_y + $trim_h + $channel}]
 set net_x [expr {$stage_x + $stage_w + $gap}]
-set bias_x $net_x
+set net_right [expr {$net_x + $net_w}]
+set width [expr {$net_right + $right_margin}]
+set a3_x [expr {$net_right - $a3_w}]
+set bias_x $a3_x
 set bias_y $strap
-set a3_x [expr {$net_x + $net_w + $gap}]
-set a3_right [expr {$a3_x + $a3_w}]
-set width [expr {$a3_right + $right_margin}]
+set a3_y [expr {$bias_y + $bias_h + $stack_gap}]
+set a3_top [expr {$a3_y + $a3_h}]
+set trim_y $strap
+set trim_top [expr {$trim_y + $trim_h}]
+set trim1_x $margin
+set trim2_x [expr {$a3_x - $side_gap - $trim_w}]
+if {$trim2_x < $trim1_x + $trim_w + 60.0} {
+    error "ina: no room for the clock logic between the trim cells"
+}
+
+# channel tracks on metal4, from the trim cells' top up. REF, POS and NEG pass over A3's top without
+# a via, and the bias currents end beside A3. INN, the trim outputs and IB_A2 rise to the input stage
+# over A3, so their tracks must clear A3's box.
+set track_y [expr {$trim_top + 2.0}]
+foreach name {ref pos neg ib_a1 ib_trim1 ib_trim2 shield_low inp inn shield_high outp outn ib_a2} {
+    set track($name) $track_y
+    set track_y [expr {$track_y + 2.0}]
+}
+foreach name {inn outp outn ib_a2} {
+    if {$track($name) - 0.5 < $a3_top} {
+        error "ina: the $name track rises to the input stage over A3"
+    }
+}
+set stage_y $track_y
 set stage_top [expr {$stage_y + $stage_h}]
 set height [expr {$stage_top + $top_channel + $strap}]
-if {$bias_x + $bias_w > $width || $trim_y + $trim_h > $stage_y - 4} {
-    error "ina: the lower row does not fit under the upper one"
-}
 
 # place a cell with its box's lower-left corner at x y
 proc place {cell name x y} {
@@ -77,7 +96,7 @@ proc mid_y {rect} {
 
 place input_stage XIN $stage_x $stage_y
 place diff_network XDIFF $net_x $stage_y
-place opamp_out XA3 $a3_x $stage_y
+place opamp_out XA3 $a3_x $a3_y
 place bias XBIAS $bias_x $bias_y
 place trim_dac XTRIM1 $trim1_x $trim_y
 place trim_dac XTRIM2 $trim2_x $trim_y
@@ -99,7 +118,7 @@ proc leg {x y1 y2 x2} {
     }
 }
 
-# VSS: the strap along the bottom on metal2 and metal5, the row's rail, and metal2 down both sides
+# VSS: the strap along the bottom on metal2 and metal5, the upper row's rail, and metal2 down both sides
 rect metal2 0 0 $width $strap
 rect metal5 0 0 $width $strap
 lassign [at $stage VSS $stage_x $stage_y] - rail_low - rail_high
@@ -107,22 +126,29 @@ rect metal2 0 $rail_low $width $rail_high
 rect metal2 0 0 4.0 $rail_high
 rect metal2 [expr {$width - 4.0}] 0 $width $rail_high
 
-# VDD: a plate over the row's rails up to the strap along the top, on metal2 and metal5
-set plate [expr {max([lindex [at $stage VDD $stage_x $stage_y] 1], [lindex [at $amplifier VDD $a3_x $stage_y] 1])}]
+# A3's rail down to the strap beside the bias, clear of the IB_A3 route
+lassign [at $amplifier VSS $a3_x $a3_y] - a3_vss_low - a3_vss_high
+rect metal2 [expr {$bias_x + $bias_w + 15.0}] 0 $width [expr {($a3_vss_low + $a3_vss_high) / 2.0}]
+
+# VDD: a plate over the input stage's rail up to the strap along the top, on metal2 and metal5
+set plate [lindex [at $stage VDD $stage_x $stage_y] 1]
 if {$net_h + 1.0 > $plate - $stage_y} {
     error "ina: the difference network reaches the VDD plate"
 }
 rect metal2 0 $plate $width $height
 rect metal5 0 [expr {$height - $strap}] $width $height
 
-# lower row's VDD: the trim rails joined and taken up the left side on metal4, the bias rail
-# joined to them through the gap beside it
+# lower row's VDD: the trim rails joined over the clock room and taken up the left side on metal4,
+# and a metal2 spine beside A3 that joins the bias's rail and A3's rail to them
 lassign [at $trim VDD $trim1_x $trim_y] - trim_vdd_low - trim_vdd_high
-set gap_left [expr {$trim2_x + $trim_w}]
-rect metal2 5.0 $trim_vdd_low [expr {$gap_left + 1.0}] $trim_vdd_high
+set spine_left [expr {$a3_x - 4.8}]
+set spine_right [expr {$a3_x - 2.3}]
 lassign [at $bias VDD $bias_x $bias_y] - bias_vdd_low - bias_vdd_high
-rect metal2 [expr {$gap_left + 0.5}] $bias_vdd_low [expr {$bias_x - 0.5}] $trim_vdd_high
-rect metal2 [expr {$bias_x - 0.5}] $bias_vdd_low [expr {$bias_x + 0.5}] $bias_vdd_high
+lassign [at $amplifier VDD $a3_x $a3_y] - a3_vdd_low - a3_vdd_high
+rect metal2 5.0 $trim_vdd_low $spine_right $trim_vdd_high
+rect metal2 $spine_left $bias_vdd_low $spine_right $a3_vdd_high
+rect metal2 $spine_left $bias_vdd_low [expr {$bias_x + 0.5}] $bias_vdd_high
+rect metal2 $spine_left $a3_vdd_low [expr {$a3_x + 0.5}] $a3_vdd_high
 rect metal4 5.0 $trim_vdd_low 9.0 $height
 via metal2 metal4 5.3 [expr {$trim_vdd_low + 0.3}] 8.7 [expr {$trim_vdd_high - 0.3}]
 
@@ -134,17 +160,6 @@ for {set k 0} {$k <= 5} {incr k} {
     lappend trim_pins $x
     rect metal3 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [lindex $rect 3]
     pin TRIM$k metal3 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 1.5
-}
-
-# lower channel tracks on metal4, from the trim cells' top up
-set track_y [expr {$trim_y + $trim_h + 2.0}]
-foreach name {shield_low inp inn shield_high outp outn ib_a1 ib_a2 ib_trim1 ib_trim2 ref} {
-    set track($name) $track_y
-    set track_y [expr {$track_y + 2.0}]
-}
-set track(ib_a3) $track(shield_low)
-if {$track_y > $stage_y} {
-    error "ina: the lower channel is too narrow"
 }
 
 set inn_end [mid_x [at $stage INN $stage_x $stage_y]]
@@ -162,7 +177,6 @@ foreach name {INP INN} {
 }
 
 # INP to A1 and XTRIM1, INN to A2 and XTRIM2
-set trim_top [expr {$trim_y + $trim_h}]
 set x_vcm1 [mid_x [at $trim VCM $trim1_x $trim_y]]
 set x_vcm2 [mid_x [at $trim VCM $trim2_x $trim_y]]
 set x_inp [mid_x [at $stage INP $stage_x $stage_y]]
@@ -173,7 +187,7 @@ wire metal4 1.0 12.0 $track(inn) [expr {max($x_vcm2, $inn_end)}] $track(inn)
 leg $inn_end [expr {$stage_y + 1.0}] $track(inn) $inn_end
 leg $x_vcm2 [expr {$trim_top - 1.0}] $track(inn) $x_vcm2
 
-# trim outputs up to the first-stage nodes
+# trim outputs up to the first-stage nodes; both cells share the two tracks, side by side
 foreach {side x} [list 1 $trim1_x 2 $trim2_x] {
     foreach {output node} {OUTP TRIMP OUTN TRIMN} {
         set from [mid_x [at $trim $output $x $trim_y]]
@@ -184,9 +198,9 @@ foreach {side x} [list 1 $trim1_x 2 $trim2_x] {
     }
 }
 
-# bias currents: out of the bias's left edge into the gap beside it, up to their tracks and along
+# bias currents: out of the bias's left edge into the gap beside A3, up to their tracks and along
 # them to the sinks. A pin higher on the edge rises nearer the bias, so no wire crosses another.
-set ref_drop [expr {$gap_left + 1.7}]
+set ref_drop [expr {$trim2_x + $trim_w + 1.7}]
 set rise $ref_drop
 foreach {port track_name sink_ports sink_name sink_x sink_y sink_side} [list \
         IB_A1 ib_a1 $stage IB_A1 $stage_x $stage_y top \
@@ -208,16 +222,16 @@ foreach {port track_name sink_ports sink_name sink_x sink_y sink_side} [list \
     }
 }
 
-# IB_A3 out of the bias's right edge and up to A3's bottom
+# IB_A3 out of the bias's right edge and back under A3 to its IBIAS port
 set rect [at $bias IB_A3 $bias_x $bias_y]
 set y [mid_y $rect]
-set x [expr {$bias_x + $bias_w + 4.0}]
+set x [expr {$bias_x + $bias_w + 3.5}]
+set under [expr {$bias_y + $bias_h + $stack_gap / 2.0}]
+set sink [mid_x [at $amplifier IBIAS $a3_x $a3_y]]
 wire metal3 0.6 [lindex $rect 0] $y $x $y
-wire metal3 0.6 $x $y $x $track(ib_a3)
-turn $x $track(ib_a3)
-set sink [mid_x [at $amplifier IBIAS $a3_x $stage_y]]
-wire metal4 1.0 $sink $track(ib_a3) $x $track(ib_a3)
-leg $sink [expr {$stage_y + 1.0}] $track(ib_a3) $sink
+wire metal3 0.6 $x $y $x $under
+wire metal3 0.6 $x $under $sink $under
+wire metal3 0.6 $sink $under $sink [expr {$a3_y + 1.0}]
 
 # XTRIM2 held at code 32: TRIM0 to TRIM4 down onto its VSS rail, TRIM5 under the cell and up to VDD
 for {set k 0} {$k <= 4} {incr k} {
@@ -226,7 +240,7 @@ for {set k 0} {$k <= 4} {incr k} {
 }
 set rect [at $trim TRIM5 $trim2_x $trim_y]
 set x [mid_x $rect]
-set turn_x [expr {$trim2_x - 13.0}]
+set turn_x [expr {$trim2_x - 5.0}]
 wire metal3 1.0 $x [lindex $rect 3] $x 6.0
 wire metal3 1.0 $x 6.0 $turn_x 6.0
 wire metal3 1.0 $turn_x 6.0 $turn_x [expr {($trim_vdd_low + $trim_vdd_high) / 2.0}]
@@ -248,42 +262,45 @@ foreach {side level} [list 1 $upper_low 2 $upper_high] {
     wire metal3 1.0 $descent($side) [mid_y $rect] [lindex $rect 2] [mid_y $rect]
 }
 
-# the difference network's taps down to A3's inputs, and its OUT and REF up over A3
-set net_right [expr {$net_x + $net_w}]
-set out_x [expr {$a3_right + 2.5}]
-set ref_x [expr {$a3_right + 5.5}]
-foreach {port offset target} [list NEG 1.7 INN POS 3.7 INP REF 5.7 upper_high OUT 7.7 upper_low] {
-    set x [expr {$net_right + $offset}]
+# the difference network's ports out to metal4 lines down the right margin
+set vertical(NEG) [expr {$net_right + 1.7}]
+set vertical(POS) [expr {$net_right + 3.7}]
+set vertical(REF) [expr {$net_right + 5.7}]
+set vertical(OUT) [expr {$net_right + 7.7}]
+foreach port {NEG POS REF OUT} {
     set rect [at $network $port $net_x $stage_y]
+    set x $vertical($port)
+    set top($port) [mid_y $rect]
     wire metal3 1.0 [lindex $rect 0] [mid_y $rect] $x [mid_y $rect]
     turn $x [mid_y $rect]
-    if {$target in {INN INP}} {
-        set pin [at $amplifier $target $a3_x $stage_y]
-        wire metal4 1.0 $x [mid_y $rect] $x [mid_y $pin]
-        turn $x [mid_y $pin]
-        wire metal3 1.0 $x [mid_y $pin] [lindex $pin 2] [mid_y $pin]
-    } else {
-        set level [set $target]
-        wire metal4 1.0 $x [mid_y $rect] $x $level
-        wire metal4 1.0 $x $level [expr {$port eq "OUT" ? $out_x : $ref_x}] $level
-    }
 }
 
-# OUT down the right side to A3's output, REF down to the lower channel, and both pins at the edge
-set rect [at $amplifier OUT $a3_x $stage_y]
-wire metal4 1.0 $out_x $upper_low $out_x [mid_y $rect]
-turn $out_x [mid_y $rect]
-wire metal3 1.0 [lindex $rect 0] [mid_y $rect] $out_x [mid_y $rect]
-wire metal4 1.0 $ref_x $upper_high $ref_x $track(ref)
-set pin_y [expr {$stage_top - 10.0}]
-turn $out_x $pin_y
-pin OUT metal3 [expr {$out_x - 0.5}] [expr {$pin_y - 0.5}] $width [expr {$pin_y + 0.5}]
-turn $ref_x [expr {$pin_y + 3.0}]
-pin REF metal3 [expr {$ref_x - 0.5}] [expr {$pin_y + 2.5}] $width [expr {$pin_y + 3.5}]
+# NEG and POS down the margin, along the lower tier over A3's top, and down beside A3 to its inputs.
+# POS leaves the margin below NEG and drops further from A3, so neither crosses the other.
+foreach {port target drop_x} [list NEG INN [expr {$a3_x - 7.3}] POS INP [expr {$a3_x - 10.3}]] {
+    set y $track([string tolower $port])
+    set pin [at $amplifier $target $a3_x $a3_y]
+    wire metal4 1.0 $vertical($port) $top($port) $vertical($port) $y
+    wire metal4 1.0 $vertical($port) $y $drop_x $y
+    leg $drop_x [mid_y $pin] $y $drop_x
+    wire metal3 1.0 $drop_x [mid_y $pin] [lindex $pin 2] [mid_y $pin]
+}
 
-# REF along the lower channel and down beside each trim cell to its REF port
-set ref_x1 [expr {$trim1_x + $trim_w + 7.0}]
-wire metal4 1.0 $ref_x1 $track(ref) $ref_x $track(ref)
+# OUT from A3's output to the right edge and up to the network, REF beside it
+set rect [at $amplifier OUT $a3_x $a3_y]
+set out_y [mid_y $rect]
+set ref_y [expr {$out_y + 3.0}]
+wire metal3 1.0 [lindex $rect 0] $out_y $vertical(OUT) $out_y
+turn $vertical(OUT) $out_y
+wire metal4 1.0 $vertical(OUT) $out_y $vertical(OUT) $top(OUT)
+pin OUT metal3 [expr {$vertical(OUT) - 0.5}] [expr {$out_y - 0.5}] $width [expr {$out_y + 0.5}]
+turn $vertical(REF) $ref_y
+wire metal4 1.0 $vertical(REF) $ref_y $vertical(REF) $top(REF)
+pin REF metal3 [expr {$vertical(REF) - 0.5}] [expr {$ref_y - 0.5}] $width [expr {$ref_y + 0.5}]
+
+# REF along the lower tier and down beside each trim cell to its REF port
+set ref_x1 [expr {$trim1_x + $trim_w + 3.0}]
+wire metal4 1.0 $ref_x1 $track(ref) $vertical(REF) $track(ref)
 foreach {x drop_x} [list $trim1_x $ref_x1 $trim2_x $ref_drop] {
     set rect [at $trim REF $x $trim_y]
     turn $drop_x $track(ref)
@@ -291,14 +308,17 @@ foreach {x drop_x} [list $trim1_x $ref_x1 $trim2_x $ref_drop] {
     wire metal3 1.0 $drop_x [mid_y $rect] [lindex $rect 0] [mid_y $rect]
 }
 
-# straps down to the rails between the routes
+# straps down to the rails between the routes; the clock room keeps the bottom strap free for its pins
 proc free {x spans} {
     foreach {low high} $spans {
         if {$x > $low && $x < $high} {return 0}
     }
     return 1
 }
-set busy [list [expr {[lindex $trim_pins 0] - 4.0}] [expr {[lindex $trim_pins end] + 4.0}] [expr {$turn_x - 4.0}] [expr {$trim2_x + $trim_w}]]
+set clock_left [expr {$ref_x1 + 3.0}]
+set clock_right [expr {$turn_x - 3.0}]
+set busy [list [expr {[lindex $trim_pins 0] - 4.0}] [expr {[lindex $trim_pins end] + 4.0}] \
+    [expr {$clock_left - 4.0}] [expr {$trim2_x + $trim_w}]]
 for {set x 20.0} {$x < $width - 20.0} {set x [expr {$x + 40.0}]} {
     if {[free $x $busy]} {
         via metal2 metal5 [expr {$x - 1.5}] 2.0 [expr {$x + 1.5}] [expr {$strap - 2.0}]
@@ -311,6 +331,8 @@ pin VSS metal5 0 0 $width $strap
 pin VDD metal5 0 [expr {$height - $strap}] $width $height
 
 puts "ina: drawn, $width x $height um"
+puts "ina: clock room x $clock_left to $clock_right, y $strap to $trim_vdd_low"
+puts "ina: OUT at y $out_y, REF at y $ref_y, INP at y $track(inp), INN at y $track(inn)"
 finish ina
 lef write ina -hide
 quit -noprompt
