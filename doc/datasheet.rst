@@ -4,13 +4,14 @@ sicflicker instrumentation amplifier
 sicflicker is a three-op-amp instrumentation amplifier with a fixed gain of 100 V/V for strain and
 pressure bridges, hard IP on SKY130 at 1.8 V. Two input amplifiers (A1, A2) around a shared gain
 network give a differential gain of 25, and a difference amplifier (A3) takes their outputs,
-removes the common mode and adds a gain of 4 about the REF pin. Its input noise is 1.4 to
-1.7 µVrms from 0.1 Hz to 1 kHz, and a 6-bit trim brought every one of 90 mismatch samples within
-51 µV of zero offset.
+removes the common mode and adds a gain of 4 about the REF pin. It is one drawn macro of
+0.367 mm² with its pins on the boundary. Its input noise is 1.4 to 1.7 µVrms from 0.1 Hz to 1 kHz,
+and a 6-bit trim brought every one of 90 mismatch samples within 50 µV of zero offset.
 The input pairs and their loads are sized for 1/f noise and Pelgrom offset together, from flicker
 coefficients extracted from the kit's own device models.
 
-The trim bits are pins and nothing in the IP is clocked, so the IP contains no logic.
+The trim bits are pins and nothing in the IP is clocked, so the IP contains no logic. The chopper
+mode of later releases is not built.
 
 Pins
 ----
@@ -60,7 +61,7 @@ To trim a part, you apply zero differential input at 27 °C and choose the code 
 closest to REF. The correction grows by about 99 µV at the input for each code step above 32
 and falls by the same below it, so codes 0 and 63 correct about -3.2 and +3.1 mV. A successive
 approximation from the most significant bit finds the code in six steps. You can keep that code
-over temperature: it holds the residual within 103 µV from -40 to 125 °C (offset_trimmed_cold
+over temperature: it holds the residual within 117 µV from -40 to 125 °C (offset_trimmed_cold
 and offset_trimmed_hot below).
 The correction is a voltage across an auxiliary pair of A1's own density, so over the input
 common-mode range it changes by less than 2 µV at the codes that the 90 samples need and by less
@@ -69,11 +70,11 @@ than 11 µV at codes 0 and 63.
 Electrical characteristics
 --------------------------
 
-Every figure is from the CI run of 2026-12-25 at commit 4737c3c (``make check`` on a clean clone,
-reports build/signoff/sicflicker/report.json and build/signoff/input_stage/report.json), unless
-its row says otherwise. The input stage (A1, A2 and the gain network) is its layout, extracted
-with capacitance. Bias, A3, the difference network and the trim cells are schematics with
-junction areas and estimated wire loads. "30 samples" means fixed-seed mismatch.
+Every figure is from ``signoff run`` of signoff/sicflicker.toml and signoff/ina.toml at commit
+da3111f on 2026-12-25 (reports build/signoff/sicflicker/report.json and
+build/signoff/ina/report.json), unless its row says otherwise. Every cell is its layout, extracted
+with capacitance, and the macro's own routes are estimated loads taken from its extraction.
+"30 samples" means fixed-seed mismatch.
 Corners: tt is tt_027C_1v80 at vcm 0.6 V, ss is ss_n40C_1v70 at vcm 0.65 V, ff is ff_125C_1v90 at
 vcm 0.4 V (low and high resistors and capacitors go with ff and ss).
 
@@ -92,119 +93,119 @@ vcm 0.4 V (low and high resistors and capacitors go with ff and ss).
      - vcm 0.4 and 0.65 V
      - 99.61 to 99.62
      - 99.57 to 99.58
-     - 99.65 to 99.71
+     - 99.65 to 99.70
      - 99 to 101 V/V
-     - extracted input stage, CI
+     - extracted layout
    * - Gain error at DC
      - 30 samples
-     - -0.56 to -0.21
-     - -0.61 to -0.25
-     - -0.47 to -0.12
+     - -0.54 to -0.23
+     - -0.58 to -0.27
+     - -0.44 to -0.14
      - ±1 %
-     - extracted input stage, CI
+     - extracted layout
    * - Input noise, 0.1 Hz to 1 kHz
      - bridge included
      - 1.55
      - 1.42
      - 1.69
      - 5 µVrms (3 stretch)
-     - extracted input stage, CI
+     - extracted layout
    * - Input noise density
      - 1 Hz, 1 kHz
      - 476, 26.0
-     - 435, 23.8
+     - 434, 23.7
      - 523, 28.3
      - nV/√Hz
-     - extracted input stage, CI
+     - extracted layout
    * - Offset before trim, 3σ
      - 30 samples, code 32
-     - -1.37 / 1.39
-     - -1.36 / 1.40
-     - -1.41 / 1.37
+     - -1.35 / 1.15
+     - -1.30 / 1.13
+     - -1.42 / 1.18
      - ±2 mV
-     - extracted input stage, CI
+     - extracted layout
    * - Residual offset after a 27 °C trim, largest magnitude
      - 30 samples, µV
-     - 50.2
-     - 48.0
-     - 48.7
+     - 48.9
+     - 49.4
+     - 46.8
      - ±300 µV (150 stretch)
-     - extracted input stage, CI
+     - extracted layout
    * - Same code at -40 °C, at 125 °C, largest magnitude
      - 30 samples, µV
-     - 69.5, -94.6
-     - 71.2, -79.3
-     - 79.8, -102.9
+     - -91.5, -92.4
+     - -93.0, -82.7
+     - 87.5, -116.2
      - ±300 µV (own)
-     - extracted input stage, CI
+     - extracted layout
    * - -3 dB bandwidth
      - 10 pF
-     - 65.0
-     - 51.9
-     - 85.0
+     - 65.1
+     - 52.2
+     - 85.1
      - ≥ 10 kHz
-     - extracted input stage, CI
+     - extracted layout
    * - CMRR at DC, trimmed code
      - 0.4 to 0.65 V, 30 samples
-     - ≥ 88.2
-     - ≥ 85.1
-     - ≥ 81.4
+     - ≥ 85.9
+     - ≥ 85.9
+     - ≥ 80.5
      - ≥ 76 dB
-     - extracted input stage, CI
+     - extracted layout
    * - Supply current
      - zero input
-     - 270.9
-     - 189.0
-     - 416.2
+     - 271.5
+     - 190.1
+     - 415.4
      - ≤ 300 µA at tt
-     - extracted input stage, CI (ss, ff: model bench)
+     - extracted layout (ss, ff: model bench)
    * - Phase margin A1 and A2, A3
      - real loads
-     - 74.3, 66.0
-     - 75.6, 68.9
-     - 72.6, 60.9
+     - 73.6, 65.0
+     - 75.0, 67.9
+     - 71.8, 60.3
      - ≥ 55°
-     - extracted input stage, CI
+     - extracted layout
    * - Bias settling after a 10 µs ramp
-     - within 1 %
+     - within 1 % of the running level
      - 0
-     - 0
+     - 0.014
      - 0
      - ≤ 20 µs
-     - extracted input stage, CI
+     - extracted layout
    * - Trim step, range
      - no mismatch
-     - 99.4, -3.18 to +3.09
+     - 99.2, -3.17 to +3.08
      -
      -
      - µV, mV
-     - extracted input stage, make plots at 5aefa02
+     - extracted layout, make plots at da3111f
    * - Input current, each input
      - code 32
      - 0.26
      - 0.32
      - -0.09
      - µA
-     - extracted input stage, CI model bench
+     - extracted layout, model bench
    * - REF current
      - code 32
-     - 2.46
-     - 2.06
-     - 3.70
+     - 2.45
+     - 2.05
+     - 3.68
      - µA
-     - extracted input stage, CI model bench
+     - extracted layout, model bench
 
 The supply currents at ss and ff, the trim step and the pin currents have no limit of their own.
-The supply current at ss and ff and the pin currents are read by the same CI run's model bench on
+The supply current at ss and ff and the pin currents are read by the same run's model bench on
 the transistors at zero input. The trim step is from bench trim_transfer in the ``make plots``
-run at commit 5aefa02.
+run at commit da3111f.
 
 Curves
 ------
 
 .. figure:: noise_density.png
 
-   Input-referred noise density at tt, bench noise, input stage extracted.
+   Input-referred noise density at tt, bench noise, every cell extracted.
 
 .. figure:: gain_response.png
 
@@ -232,7 +233,8 @@ an integrator at their unity-gain frequency, around the gain network's R2, Rg an
 pairs' capacitance at FB, then A3 the same way around the difference network's four resistors. The
 trim adds to A1's input error through per-bit weights and the auxiliary pair's compression, the
 input-referred noise is a white floor plus a 1/f term of fitted exponent, and the supply, input and
-REF currents are fixed. The trim bits are smooth functions of their pin voltages, so the model
+REF currents are fixed. The white floor is read above 10 kHz, and the 1 Hz value and exponent are
+fitted over the whole band from 0.1 Hz to 1 kHz for the smallest worst error of the density. The trim bits are smooth functions of their pin voltages, so the model
 needs no event function.
 
 Its parameters are fitted at each corner by the model bench (bench/model.py, a command bench of
@@ -249,7 +251,7 @@ A2's common-mode coefficients, but its common-mode rejection was not compared wi
 transistors. It does not model the input capacitance, supply rejection, output current limits or
 clipping at the rails.
 
-.. list-table:: Model against transistors, same fixture, no mismatch (model bench of the CI run)
+.. list-table:: Model against transistors, same fixture, no mismatch (model bench of the run above)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -258,32 +260,55 @@ clipping at the rails.
      - ss
      - ff
    * - Gain at DC, full-scale chord (V/V)
-     - 99.624 / 99.619
-     - 99.582 / 99.576
-     - 99.704 / 99.708
+     - 99.625 / 99.619
+     - 99.585 / 99.579
+     - 99.698 / 99.702
    * - Difference (model_gain, limit ±0.2 %)
      - 0.0053 %
      - 0.0061 %
-     - -0.0039 %
-   * - Input noise, 0.1 Hz to 1 kHz (µVrms)
-     - 1.505 / 1.549
-     - 1.378 / 1.420
-     - 1.641 / 1.690
-   * - -3 dB bandwidth (kHz)
-     - 63.0 / 65.0
-     - 50.6 / 51.9
-     - 82.0 / 85.0
+     - -0.0038 %
+   * - Input noise, 0.1 Hz to 1 kHz (µVrms; own row model_noise, ±5 %)
+     - 1.540 / 1.549
+     - 1.411 / 1.418
+     - 1.680 / 1.690
+   * - Noise density at 0.1 Hz (nV/√Hz; own row, ±10 %)
+     - 1670 / 1739
+     - 1514 / 1579
+     - 1850 / 1928
+   * - Noise density at 1 kHz (nV/√Hz; own row, ±10 %)
+     - 25.2 / 26.0
+     - 22.9 / 23.7
+     - 27.4 / 28.3
+   * - -3 dB bandwidth (kHz; own row, ±5 %)
+     - 62.7 / 65.1
+     - 50.4 / 52.2
+     - 81.4 / 85.1
+   * - Offset at code 10 (µV; own row, ±5 µV)
+     - -2213.26 / -2213.30
+     - -2198.92 / -2198.95
+     - -2235.59 / -2235.47
+   * - Offset at code 50 (µV; own row, ±5 µV)
+     - 1779.40 / 1779.63
+     - 1778.01 / 1778.29
+     - 1765.78 / 1765.93
+   * - Input current at INP (nA; own row, ±5 %)
+     - 256.1 / 255.9
+     - 319.3 / 319.0
+     - -91.6 / -91.5
 
-The model's noise reads 3 % low and its bandwidth 2 to 4 % low. The source of the noise
-shortfall was not traced.
+One power law does not follow the input stage's spectrum from 0.1 Hz to 1 kHz exactly, so the
+model's density is fitted for the smallest worst error over the band. It reads 3 to 4 % low at
+both ends of the band and within 1 % over the band as a whole. The model's bandwidth is 3 to 4 %
+low; the source of that shortfall was not traced.
 
 Long records on the model
 -------------------------
 
 These records are too long for CI, so they run on the model (``make records``, results in
 build/records/). The model cards come from the model bench at each corner without mismatch, with
-the input stage extracted. The figures are from the run of ``make records`` at commit 5aefa02 on
-2026-12-25, which passed every check that the targets make.
+every cell extracted. The figures are from the run of ``make records`` at commit 62dc905 on
+2026-12-25, whose leaf cells are those of commit da3111f, and which passed every check that the
+targets make.
 
 .. list-table::
    :header-rows: 1
@@ -294,25 +319,29 @@ the input stage extracted. The figures are from the run of ``make records`` at c
      - ss
      - ff
    * - Linearity over ±5 mV, worst deviation from the best straight line at OUT (101 points)
-     - 21.9 µV (0.0022 %)
-     - 36.6 µV (0.0037 %)
-     - -36.9 µV (0.0037 %)
-   * - 0.1 Hz to 10 Hz noise, largest / mean peak to peak of 10 s windows, input-referred
-     - 6.39 / 5.52 µV
-     - 6.44 / 5.01 µV
-     - 7.00 / 6.06 µV
+     - 21.4 µV (0.0021 %)
+     - 36.0 µV (0.0036 %)
+     - -32.7 µV (0.0033 %)
+   * - 0.1 Hz to 10 Hz noise, largest peak to peak of 10 s windows over 20 seeds, input-referred
+     - 8.07 µV
+     - 7.74 µV
+     - 9.09 µV
+   * - The same, mean of each seed's largest, and mean over every window
+     - 7.18, 5.79 µV
+     - 6.87, 5.31 µV
+     - 8.26, 6.37 µV
    * - 0.1 Hz to 10 Hz noise, rms of the band from .noise
-     - 1.02 µV
-     - 0.93 µV
-     - 1.12 µV
+     - 1.05 µV
+     - 0.96 µV
+     - 1.15 µV
    * - Trim step (mean, smallest, largest)
-     - 99.3, 96.9, 100.8 µV
-     - 98.3, 93.9, 100.9 µV
-     - 99.8, 97.2, 100.8 µV
+     - 99.1, 96.6, 100.7 µV
+     - 98.2, 93.9, 100.8 µV
+     - 99.7, 96.6, 100.7 µV
    * - Trim correction at codes 0 and 63
      - -3.17, +3.08 mV
      - -3.14, +3.05 mV
-     - -3.19, +3.10 mV
+     - -3.19, +3.09 mV
    * - Worst residual after the best code, any offset in the trim range
      - 50.3 µV
      - 50.4 µV
@@ -320,22 +349,25 @@ the input stage extracted. The figures are from the run of ``make records`` at c
 
 The linearity of the model comes from its amplifiers' input error against their output level.
 At tt it was checked against an 11-point sweep of the same range on the transistors (bench
-linearity): 19.1 µV worst on the transistors and 19.5 µV on the model at the same points, which
-differ by at most 0.8 µV. The ss and ff records were not checked on transistors. The correction
-is monotonic at every corner, and every pre-trim offset within ±2 mV (the specification's 3σ
-limit) lies inside the trim range and trims to within 51 µV.
+linearity): 19.05 µV worst on the transistors and 19.31 µV on the model at the same points, which
+differ by at most 0.49 µV. The ss and ff records were not checked on transistors. The correction
+is monotonic at every corner with every step between 50 and 150 µV, which the record checks, and
+every pre-trim offset within ±2 mV (the specification's 3σ limit) lies inside the trim range and
+trims to within 51 µV.
 
 The noise record is an estimate from the model's fitted spectrum, because ngspice's devices and
 the model's noise sources are silent in transient. The model's input-referred density, with the
-bridge's 1 kΩ arms included, shapes a Gaussian record drawn from seed 1 at 200 Hz for 360 s
-(350 s at ss), which is fed to the model's input as a PWL source. The output is band-limited to
-0.1 to 10 Hz by zeroing the FFT bins outside the band and is referred to the input by the gain.
-The peak to peak of 34 windows of 10 s is taken, after dropping one window at each end, and the
-record's band rms lies 2.2 to 4.1 % below the .noise figure. The peak to peak is 5.5 to 5.7 times
-the rms.
+bridge's 1 kΩ arms included, shapes 20 Gaussian records drawn from seeds 1 to 20 at 200 Hz for
+360 s (350 s at ss, 370 s at ff), each fed to the model's input as a PWL source. Each output is
+band-limited to 0.1 to 10 Hz by zeroing the FFT bins outside the band and is referred to the
+input by the gain. The peak to peak of each 10 s window is taken, after dropping one window at
+each end. The records' band rms lies within 0.4 % of the .noise figure, and the mean peak to peak
+is 5.5 times the rms. Expect the largest of about 34 windows to be near the mean of each seed's
+largest (7.2 µV at tt), and one record in 20 to reach the largest figure.
 
-The records take 3 minutes in all: 56 s for the three model cards, 24 s for the linearity,
-102 s for the noise record and 1 s for the trim codes.
+The records take about 10 minutes in all: 110 s for the three model cards, 38 s for the
+linearity, 7 min 45 s for the noise records (four transients at a time) and 1 s for the trim
+codes.
 
 From a 5 V LOCOS amplifier to 1.8 V
 -----------------------------------
@@ -437,12 +469,87 @@ the current (AF near 0), which is why the extraction keeps the two regions apart
 extraction follows the thesis's procedure (section 5.3 and appendix C), with 1/f weights in the
 fit.
 
-Area
-----
+Macro, pins and area
+--------------------
 
-The input stage, A1 and A2 with their gain network, is drawn: 115 532 µm² (631.3 × 183.0 µm,
-input_stage.area_um2 of the CI run), of which each opamp_in is 49 959 µm² and the gain network
-10 287 µm². The other blocks are not drawn yet. ``python3 doc/area.py`` estimates them from their
-schematics' device areas, scaled by the ratio of drawn area to device area of opamp_in (1.29):
-about 97 300 µm² for A3, the difference network, the bias cell and both trim cells, so the
-whole amplifier would take about 213 000 µm². This is an estimate, not a layout.
+The amplifier is one hard macro, ina, of 805.83 by 456.00 µm (367 458 µm², ina.area_um2 of the
+run named under Electrical characteristics), drawn in Magic with every cell placed in it. Its
+LEF abstract, build/layout/ina.lef, is written by Magic (``make build/layout/ina.lef``) and
+checked against the layout by the analog sign-off. Every pin lies on the boundary and is labelled
+on its own metal. The origin is the lower-left corner, and every position below is in µm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 12 58
+
+   * - Pin
+     - Edge
+     - Layer
+     - Position
+   * - VDD
+     - top
+     - metal5
+     - strap over the full width, y 444.0 to 456.0
+   * - VSS
+     - bottom
+     - metal5
+     - strap over the full width, y 0 to 12.0
+   * - INP
+     - left
+     - metal3
+     - y 236.5 to 237.5, x 0 to 12.5
+   * - INN
+     - left
+     - metal3
+     - y 238.5 to 239.5, x 0 to 12.5, with VSS lines on metal3 at y 235 and 241 on both sides
+       of the pair
+   * - OUT
+     - right
+     - metal3
+     - y 165.5 to 166.5, x 802.03 to 805.83
+   * - REF
+     - right
+     - metal3
+     - y 168.5 to 169.5, x 800.03 to 805.83, beside OUT
+   * - TRIM0 to TRIM5
+     - bottom
+     - metal3
+     - 1 µm wide at x 19.725, 29.685, 39.645, 49.605, 59.565 and 69.525 (left edges), y 0 to 20.66
+
+You should strap VDD and VSS from above on metal5 over their whole length, because every block
+taps them from there. The input pair runs on metal3 between its own VSS lines, so you should keep
+your own signals off metal3 and metal4 beside INP and INN at the left edge.
+
+The macro is built from seven drawn cells:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 48
+
+   * - Cell
+     - Outline (µm)
+     - Placed
+   * - input_stage (A1, gain network, A2)
+     - 631.3 x 186.0
+     - along the top, left
+   * - diff_network
+     - 143.5 x 166.8
+     - along the top, right of the input stage
+   * - opamp_out (A3)
+     - 287.0 x 183.0
+     - lower right, on the bias, under the difference network
+   * - bias
+     - 222.0 x 39.0
+     - lower right, on the VSS strap
+   * - trim_dac (two)
+     - 188.0 x 209.0 each
+     - lower left, under A1 and toward A2
+
+The cells alone take 281 200 µm², so the macro is over the architecture's budget of
+250 000 µm², which no floorplan of these cells meets. The two trim cells take 78 600 µm², most of
+it the ladders' 0.35 µm resistor segments. The space between the two trim cells (x 204 to 290,
+y 12 to 216) is kept for the chopper clock logic and its CHOP and CLK pins, which later work adds.
+
+.. figure:: ina.png
+
+   The drawn macro, from the built GDS (``make picture``).

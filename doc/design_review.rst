@@ -419,8 +419,9 @@ Repairs of the first cut
 Drawn input stage
 -----------------
 
+The figures of this section are from the first release, before the whole macro was drawn.
 opamp_in, gain_network and input_stage are drawn in Magic by ``layout/*.tcl`` (``make layout``) and
-checked by ``signoff run signoff/input_stage.toml``: zero DRC errors in the KLayout deck and in
+were checked by the analog configuration of the first release: zero DRC errors in the KLayout deck and in
 Magic's full rules, and an LVS match, for each of the three. The input stage is 631.3 um by
 183.0 um, 115532 um2 (input_stage.area_um2), with opamp_in at 49959 um2 and gain_network at
 10287 um2. In signoff/sicflicker.toml opamp_in and gain_network are simulated from their layout,
@@ -478,7 +479,7 @@ and A2's GBW (schematic 2.33, extracted 2.22 MHz at tt, block bench opamp_in_loo
 about 10 % (6.54 to 5.91 MHz at tt, same runs), to 2.44 to 2.66 times the GBW, and cost about one
 degree of margin.
 
-The drawn blocks have rows of their own in signoff/input_stage.toml, from block benches on the
+The drawn blocks have rows of their own in the analog configuration (now signoff/ina.toml), from block benches on the
 extracted cells with ideal bias sinks and loads: opamp_in's open-loop gain at 1 Hz on an 80 kohm
 and 7 pF load (82.5, 83.9 and 78.7 dB at tt, ss and ff), the gain network's ratio over 30 samples
 (24.965 to 25.043) and the input stage's differential gain (24.87 to 24.93 V/V). The analog
@@ -578,3 +579,352 @@ The reader found the equivalent loads, the 10 ohm REF source (0.0004 % on the ch
 fit sound, and compiled a scratch module with the plan's parts in OpenVAF and ran it in ngspice.
 It ran none of the project's benches, so CPU time was not part of its reading. The model bench
 takes about one minute a corner.
+
+Review of the first release
+---------------------------
+
+The signed-off first release was read again before the whole macro was drawn: a reading of the
+drawn input stage from its built GDS and extraction, a run of the start-up bench against a bias
+with its start-up removed, and a copy of the model with four deliberate changes run through the
+model's tests and rows. Each finding is kept below with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 26 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figure
+   * - 16
+     - OUT1 and OUT2 were metal3 pins in the 10 um gaps between the amplifiers and the network,
+       and VDD and VSS covered only A1's part of the rails, so the top level could not reach them
+       without running over A1's MiM area. Each dummy of opamp_in was a PCell behind its own guard
+       ring, so the outer active fingers faced a tap ring.
+     - high
+     - Every port reaches its cell's boundary on metal. In input_stage, OUT1 and OUT2 run up the
+       gaps to the top edge (metal4 over the FB wire, metal3 at the edge), and VDD and VSS run the
+       full width. In opamp_in each row of the input quad is one 12-finger PCell (dummy, five of
+       one device, five of the other, dummy) in 23.75 um fingers, and each of the two load rows
+       one 22-finger PCell with separator fingers wherever M3 meets M4 and dummies at the ends.
+       The dummies that land on a drain or between S3 and S4 are in the schematic (MDP, MDN,
+       MDL, MDS). The other drawn cells follow the same two rules.
+     - signoff/ina.toml: DRC in both decks and LVS of all eight cells. opamp_in_gain 82.49,
+       83.94 and 78.74 dB, input_stage_gain 24.916, 24.933 and 24.868 V/V at tt, ss and ff,
+       against 82.5, 83.9, 78.7 dB and 24.92, 24.93, 24.87 V/V before. The dummies' capacitance
+       lowers the mirror pole by 6 % (6.54 to 6.18 MHz at tt, block bench opamp_in_loop on the
+       schematic), to 2.65 times the GBW.
+   * - 17
+     - bench/startup.sp measured settling against the core's own last sample. A bias with its
+       start-up latch disabled stayed at 73 nV against 64.8 mV running, and the row read
+       0.18 us, met, at tt and at ss, -40 C. The schematic's note that MSU alone makes the zero
+       state impossible was wrong at -40 C, where the core stays off with MSU alone.
+     - high
+     - Settling is measured against the running level that the operating point finds, with a
+       20 mV floor on that level (50 to 89 mV over the corners), in bench/startup.sp and
+       bench/block/bias_startup.sp. The note was wrong and is mended; the circuit is unchanged,
+       because the latch starts the core at every corner. The planted fault startup_latch_off
+       ties MS's gate to VSS, a label slip that disables the latch.
+     - startup row: 0, 0.014 and 0 us at tt, ss and ff. With startup_latch_off planted it reads
+       90 us at ss_n40C_1v70, where the core stays off, and the fault is caught. The whole
+       circuit's running level is 65.0, 50.4 and 89.2 mV of VR at tt, ss and ff.
+   * - M2
+     - The model was judged on its gain alone. A copy with TRIM0 and TRIM1 swapped, the white
+       noise doubled, the flicker exponent forced to 1 and the input current's sign flipped
+       passed the equation tests and both model rows.
+     - high
+     - Own rows hold the model to the transistors at each corner: input noise from 0.1 Hz to
+       1 kHz within 5 %, the density at 0.1 Hz and at 1 kHz within 10 %, the -3 dB bandwidth
+       within 5 %, the input offset at codes 10 and 50 within 5 uV and the input current within
+       5 %. The equation tests use unequal trim weights and read the density at 1 Hz, 100 Hz and
+       100 kHz and the input current's sign. The planted fault trim_bits_swapped swaps TRIM0 and
+       TRIM1 in model/ina.va.
+     - Own rows, model against transistors at tt, ss and ff: noise -0.56, -0.54 and -0.64 %;
+       density at 0.1 Hz -4.01, -4.11 and -4.02 %, at 1 kHz -3.36, -3.45 and -3.34 %;
+       bandwidth -3.75, -3.31 and -4.41 %; offset at code 10 +0.04, +0.03 and -0.12 uV, at
+       code 50 -0.23, -0.28 and -0.15 uV; input current +0.08, +0.08 and +0.10 %; all met.
+       trim_bits_swapped is caught by model_offset_code10 at -97.0 to -99.5 uV. Each of the four
+       changes, compiled alone in a scratch copy of model/ina.va, fails one equation test
+       (test_trim_single_bits, test_noise_density for the white level and for the exponent,
+       test_input_current).
+   * - M3
+     - The model's noise was one power law fitted from 1 to 100 Hz. It read 7 % low at 0.1 Hz
+       and 4 % low at 1 kHz at tt, and the new density rows would have had little margin.
+     - medium
+     - The white floor is still read above 10 kHz. The 1 Hz value and exponent are then fitted
+       over the whole band, 0.1 Hz to 1 kHz, for the smallest worst relative error of the total
+       density, so the error is spread over the band instead of growing at its ends.
+     - The worst error of the fitted density over the band is 7.7, 7.9 and 7.5 % of the power
+       at tt, ss and ff, shared between the band's ends and its middle. Unit tests
+       test_noise_known_spectrum, test_noise_curved_spectrum_spread, test_noise_band_not_covered.
+   * - M4
+     - The 0.1 to 10 Hz record came from seed 1 alone, which sits at the low end of 40 seeds
+       (largest peak to peak 6.39 uV against a mean of 7.05 uV over seeds 1 to 40).
+     - low
+     - ``make records-noise`` records 20 fixed seeds (1 to 20) at each corner, four transients at a
+       time, and gives the largest peak to peak, the mean of each record's largest and the mean
+       over every window.
+     - ``make records-noise``, 20 seeds at each corner: largest peak to peak 8.07, 7.74 and
+       9.09 uV at tt, ss and ff, mean of each record's largest 7.18, 6.87 and 8.26 uV, mean over
+       every window 5.79, 5.31 and 6.37 uV.
+   * - M5
+     - ``make records-trim`` printed the steps and monotonicity but passed any transfer.
+     - low
+     - The record fails on a transfer that turns back or on a step outside 50 to 150 uV, and
+       names the code.
+     - Unit tests test_transfer_turning_back_fails and test_step_outside_limits_fails (both
+       directions of the transfer, both ends of the window). ``make records-trim``: monotonic at every corner, steps of 93.9
+       to 100.8 uV, passed.
+   * - M6
+     - The flicker extraction's triode points are fixed gate voltages by device name, and one
+       refused fit (a current span under two to one) lost the whole datasheet table.
+     - low
+     - A refused row is kept apart with its reason, every other row is still fitted and written
+       to build/flicker/coefficients.csv, and the run fails without rewriting
+       doc/flicker_table.rst. The triode points stay gate voltages.
+     - Unit test test_one_refused_row_keeps_the_others.
+
+Whole macro
+-----------
+
+Every cell is drawn in Magic (``layout/*.tcl``, ``make layout``), and the top cell ina places them
+as one macro of 805.8 by 456.0 um (367 458 um2, ina.area_um2), with its pins on the boundary and a
+LEF abstract that Magic writes beside the GDS (build/layout/ina.lef). signoff/ina.toml holds every
+drawn cell and ina to zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match
+and the LEF, with one row on each block alone and one on ina alone. In signoff/sicflicker.toml every
+leaf cell is simulated from its layout, extracted with capacitance, so every row of the
+specification is now judged on the whole amplifier extracted. The two SPICE levels above the cells,
+input_stage and ina, keep estimated loads for their own routes alone.
+
+.. figure:: ina.png
+
+   The drawn macro: the input stage (A1, the gain network, A2) and the difference network along
+   the top, the two trim cells under A1 and A2, A3 on the bias at the lower right, and the room for
+   the clock logic between the trim cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - Cell
+     - Outline (um)
+     - Matching
+   * - input_stage
+     - 631.3 x 186.0
+     - A1, the gain network and A2 flipped. Each row of A1's input quad is one 12-finger PCell
+       with a dummy finger at each end; the load mirror rows carry separator and end dummies.
+   * - diff_network
+     - 143.5 x 166.8
+     - 42 units in one row at one pitch and orientation, R3a with R3b and R4a with R4b in groups
+       of ABBA about one centroid, a dummy at each end.
+   * - opamp_out
+     - 287.0 x 183.0
+     - Pair as 18 fingers of 20 um, ABBABAAB, with a dummy finger at each end. The mirror is one
+       7-finger PCell with dummies at its ends and between M3 and M4.
+   * - bias
+     - 222.0 x 39.0
+     - The nfets that NG gates share one 26-finger row (M1 among M2A to M2D about one centroid,
+       the sinks in the same row, dummies at the ends and between sources).
+   * - trim_dac (two)
+     - 188.0 x 209.0
+     - One row of 220 res_high_po_0p35 segments (a unit is four) with two dummies at each end,
+       ladder B the mirror image of ladder A. The aux pair interleaved MAP MAN MAN MAP with dummy
+       end fingers.
+   * - ina
+     - 805.8 x 456.0
+     - 12 um VDD and VSS straps on metal5 along the top and bottom.
+
+The cells alone take 281 200 um2, so the macro misses the architecture's budget of 250 000 um2
+before any routing. The first floorplan, with A3 beside the difference network, took
+1102.8 x 452.0 um (498 479 um2); the second stands A3 on the bias under the difference network.
+The trim cells' ladders alone take 47 200 um2. The miss is listed in signoff/pending.
+
+The table compares each top-level route's capacitance in the extracted macro with the estimate
+that the SPICE level first carried, from ``signoff extract signoff/ina.toml`` at the commit of the
+run below: each net's capacitance in the extracted ina (or input_stage) less what the cells' own
+extractions carry on their ports. The SPICE levels and the loop bench now carry these extracted
+figures as their estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 18 30
+
+   * - Level
+     - Nets
+     - First estimate (fF)
+     - Extracted route (fF)
+   * - input_stage
+     - OUT1, OUT2
+     - 3
+     - 11.5, 11.5
+   * - input_stage
+     - FB1, FB2
+     - 3
+     - 0.5, 0.5
+   * - ina
+     - OUT1, OUT2
+     - 30
+     - 51.0, 45.1
+   * - ina
+     - POS, NEG
+     - none
+     - 82.7, 65.4
+   * - ina
+     - OUT
+     - none
+     - 33.0
+   * - ina
+     - REF
+     - none
+     - 142.1
+   * - ina
+     - INP, INN
+     - none
+     - 20.4, 78.3
+   * - ina
+     - IB_A1, IB_A2, IB_A3
+     - none
+     - 80.0, 42.5, 31.2
+   * - ina
+     - IB_TRIM1, IB_TRIM2
+     - none
+     - 88.8, 53.9
+   * - ina
+     - TRIMP1, TRIMN1
+     - none
+     - 7.3, 8.4
+   * - ina
+     - TRIMP2, TRIMN2
+     - none
+     - 31.0, 26.5
+
+The routes that matter most are the ones that the first estimates did not carry. POS and NEG run
+about 560 um from the difference network round A3's top to its inputs, and their 83 and 65 fF
+cost A3 0.4 degrees of margin at ff (60.7 to 60.3 degrees, loop bench at ff_125C_1v90 before and
+after the estimates). INN runs 58 fF more than INP, because it crosses to A2's side; against the
+bridge's 500 ohm source that is a pole in the GHz range. The 30 fF first given to OUT1 and OUT2
+was low by half.
+
+The rows of signoff/sicflicker.toml, whole macro extracted, against the first release (input
+stage extracted, the other cells schematic, CI run at commit 4737c3c):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure, first release / whole macro
+     - tt_027C_1v80
+     - ss_n40C_1v70
+     - ff_125C_1v90
+   * - Gain in transient, vcm 0.4 and 0.65 V (V/V)
+     - 99.61 to 99.62 / 99.61 to 99.62
+     - 99.57 to 99.58 / 99.57 to 99.58
+     - 99.65 to 99.71 / 99.65 to 99.70
+   * - Input noise, 0.1 Hz to 1 kHz (uVrms)
+     - 1.55 / 1.55
+     - 1.42 / 1.42
+     - 1.69 / 1.69
+   * - Offset before trim, 3 sigma about the mean (mV)
+     - -1.37, 1.39 / -1.35, 1.15
+     - -1.36, 1.40 / -1.30, 1.13
+     - -1.41, 1.37 / -1.42, 1.18
+   * - Residual after a 27 C trim, largest (uV)
+     - 50.2 / 48.9
+     - 48.0 / 49.4
+     - 48.7 / 46.8
+   * - Same code at -40 C, largest (uV)
+     - 69.5 / 91.5
+     - 71.2 / 93.0
+     - 79.8 / 87.5
+   * - Same code at 125 C, largest (uV)
+     - 94.6 / 92.4
+     - 79.3 / 82.7
+     - 102.9 / 116.2
+   * - Gain error, 30 samples (%)
+     - -0.56 to -0.21 / -0.54 to -0.23
+     - -0.61 to -0.25 / -0.58 to -0.27
+     - -0.47 to -0.12 / -0.44 to -0.14
+   * - Bandwidth into 10 pF (kHz)
+     - 65.0 / 65.1
+     - 51.9 / 52.2
+     - 85.0 / 85.1
+   * - CMRR at DC, worst of 30 samples (dB)
+     - 88.2 / 85.9
+     - 85.1 / 85.9
+     - 81.4 / 80.5
+   * - Trim term over the common mode, largest (uV)
+     - 1.7 / 1.4
+     - 1.7 / 1.9
+     - 1.7 / 0.9
+   * - Trim term at codes 0 and 63 (uV)
+     - -6.9 / -6.7
+     - -10.9 / -10.6
+     - 4.0 / 4.1
+   * - Supply current (uA)
+     - 270.9 / 271.5
+     - -
+     - -
+   * - pm_a1 and pm_a2 (deg)
+     - 74.3 / 73.6
+     - 75.6 / 75.0
+     - 72.6 / 71.8
+   * - pm_a3 (deg)
+     - 66.0 / 65.0
+     - 68.9 / 67.9
+     - 60.9 / 60.3
+   * - model_gain (%)
+     - 0.0053 / 0.0053
+     - 0.0061 / 0.0061
+     - -0.0039 / -0.0038
+   * - model_gain_error (%)
+     - -0.38 / -0.38
+     - -0.42 / -0.42
+     - -0.30 / -0.30
+
+The cmrr_trim_term figure of the first release is the worst over the three corners. The startup
+row is left out, because its measure changed (finding 17): it now reads 0, 0.014 and 0 us.
+
+Four figures move by more than 10 %, and each is a 30-sample statistic. The extracted cells draw
+threshold mismatch for each finger (A3's pair has 16 devices where the schematic has two, and the
+bias, trim and load rows likewise), so the same seeds give other samples. The offset sigma went
+from 0.46 to 0.42 mV at tt and its mean from about 0 to -0.10 mV, against a standard error of
+0.08 mV for the mean of 30 samples and a scatter of about 13 % for the sigma. Without mismatch the
+whole circuit reads -21.3 uV at code 32 (bench trim_transfer at tt in the ``make plots`` run at
+commit da3111f), about A3's own offset over 20. That moves the upper
+3-sigma end from 1.39 to 1.15 mV. The largest residual at -40 C and at 125 C with the 27 C code
+held is the largest temperature drift among the samples, and it moves with them (69.5 to 91.5 uV
+at -40 C at tt, 102.9 to 116.2 uV at 125 C at ff, against the 300 uV limit). The trim term moves by
+0.2 uV at most. Every figure that is not sampled moves by 1.5 % or less. The margins lose about
+one degree to the top-level routes that the estimates now carry.
+
+Once a cell is simulated from its layout, a planted fault in it must patch its layout script, so
+the circuit faults moved there. In the run above every fault was caught:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - startup_latch_off
+     - MS's gate on Y instead of X in layout/bias.tcl
+     - startup: 90 us at ss_n40C_1v70
+   * - miller_tabs_open
+     - three of A3's six Miller top plates drawn without their metal4 tab
+     - pm_a3: the floating plates leave the whole circuit without an operating point at every
+       corner, so the loop bench finds no crossover and the row has no value. On A3's own loop
+       bench at tt the same cell reads 45.2 degrees.
+   * - fault_circuit_model
+     - IN1 dropped onto two of R3b's four units in layout/diff_network.tcl
+     - model_gain_error: +5.10 to +5.25 %
+   * - trim_bits_swapped
+     - TRIM0 and TRIM1 swapped in model/ina.va
+     - model_offset_code10: -97.0 to -99.5 uV
+   * - flicker_slope_sign
+     - the slope's sign swapped in the flicker spectrum fit
+     - unit test test_rising_spectrum_rejected
+   * - quad_drain_swapped (signoff/ina.toml)
+     - one diagonal of A1's input quad on the TRIMP track instead of TRIMN
+     - LVS of opamp_in

@@ -312,12 +312,50 @@ Risers shorted to the rails they cross
    A riser with a via at both ends would have joined TRIM, VCM, OUTP and OUTN to the rails that it
    crosses. Each riser now takes the list of heights where it has a via.
 
+Latch-up distance in the merged input rows
+   With each row of A1's quad as one PCell of 47.5 um fingers, and the rings between the old dummy
+   PCells gone, diffusion lay more than 15 um from any tap (LU.2, LU.3), because those rings had
+   been the taps. Each row became two rows of 23.75 um fingers, with their stripes carried straight
+   across the shared ring and the gates taken out on the far sides, and the cell grew 3 um.
+
+Dummies on a drain
+   With five fingers a side, the two halves of a quad row share only the tail stripe, so each end
+   dummy lands on a drain, and the load's separators stand between S3 and S4. LVS keeps a dummy
+   whose terminals are not all on one net, so these are in the schematic (MDP, MDN, MDL, MDS).
+
+PCell box without gate contacts on one side
+   A row whose gate contacts are on one side only has a shorter fixed box, and placing the rows at
+   the symmetric pitch overlapped their rings (difftap.3, licon.2, nwell.2a). Each row is placed at
+   the top of the previous row's box.
+
+Ring straps too close to the via pads
+   The side straps of the input rows stood too close to the via pads on the end stripes, and the
+   two load rows' side metal left a notch where they meet (m1.2). The straps lie exactly on the
+   ring's metal, and one strap spans both load rows.
+
+Pins labelled on the strap above them
+   The shared pin procedure gave its label a font, and Magic then puts a label on the topmost metal
+   under it. In ina the TRIM pins lie under the metal5 VSS strap, so they were labelled on VSS and
+   LVS reported VSS and TRIM0 to TRIM5 shorted. The procedure now names the label's layer, and every
+   cell was rebuilt with it.
+
 Schematic faults that no longer reach the simulation
    Once A3 and the difference network were simulated from their layout, the planted faults that
    patched their schematics (three Miller units shorted, one R3b unit hanging) changed only the LVS
    source, and would have failed LVS instead of pm_a3 and model_gain_error. Both faults now patch
    the layout scripts: three Miller top plates without their metal4 tab (pm_a3 45.2 degrees in the
    block loop bench at tt) and IN1 dropped onto two of R3b's units (ratio_b 8).
+
+Macro over its area budget
+   The cells alone take 281 200 um2 against the architecture's 250 000 um2 for the whole macro. The
+   first floorplan, with A3 beside the difference network, took 498 479 um2 with two large empty
+   areas in its lower row; standing A3 on the bias under the difference network gave 367 458 um2.
+   No placement of these cells meets the budget, and the area stays open in signoff/pending.
+
+Fault caught by a missing operating point
+   Three of A3's Miller top plates left without their tab float, and in the whole circuit the
+   operating point then finds no solution at any corner, so pm_a3 has no value and signoff counts
+   the fault caught. A3's own loop bench converges on the same cell and reads 45.2 degrees.
 
 Probe lost under a layout fault
    With the bias drawn and a layout fault planted, LVS no longer matches and the extracted nets keep
