@@ -48,6 +48,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; echo "layout: $* was not written"; exit 1; }
 	cp build/layout/$*/$*.gds $@
 
+build/layout/opamp_in.gds build/layout/opamp_out.gds: layout/amplifier.tcl
 build/layout/input_stage.gds: build/layout/opamp_in.gds build/layout/gain_network.gds
 build/layout/ina.gds: build/layout/input_stage.gds build/layout/opamp_out.gds build/layout/diff_network.gds \
 	build/layout/bias.gds build/layout/trim_dac.gds
