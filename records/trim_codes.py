@@ -16,7 +16,8 @@ MIDSCALE = 32
 OFFSET_STEP = 1e-6
 OFFSET_RANGE = 2e-3
 RESIDUAL_LIMIT = 300e-6
-# the architecture's trim step: at most 0.1 mV, and at least half that so that +/-3 mV is reached
+# A working ladder steps by about the architecture's 0.1 mV at every code, so a step outside half to
+# one and a half times that is a broken bit or ladder unit.
 STEP_LIMITS = (50e-6, 150e-6)
 
 
