@@ -25,8 +25,9 @@ Pins
      - Use
    * - VDD
      - supply
-     - 1.7 to 1.9 V. The bias starts by itself on the supply ramp and is within 1 % of its
-       final value before a 10 µs ramp ends.
+     - 1.7 to 1.9 V. The bias starts by itself on the supply ramp. Its core node is within 1 %
+       of its running level when a 10 µs ramp ends, but the currents that it delivers are not
+       yet within 1 % at that moment.
    * - VSS
      - ground
      - 0 V, also the substrate.
@@ -60,9 +61,10 @@ excited from twice the input common mode, REF through 10 Ω and each TRIM pin th
 To trim a part, you apply zero differential input at 27 °C and choose the code that brings OUT
 closest to REF. The correction grows by about 99 µV at the input for each code step above 32
 and falls by the same below it, so codes 0 and 63 correct about -3.2 and +3.1 mV. A successive
-approximation from the most significant bit finds the code in six steps. You can keep that code
-over temperature: it holds the residual within 117 µV from -40 to 125 °C (offset_trimmed_cold
-and offset_trimmed_hot below).
+approximation from the most significant bit, then one comparison with the next code up, finds it
+in seven steps. You can keep that code over temperature. In the 30 samples of each corner the
+residual stayed within 117 µV from -40 to 125 °C (offset_trimmed_cold and offset_trimmed_hot
+below).
 The correction is a voltage across an auxiliary pair of A1's own density, so over the input
 common-mode range it changes by less than 2 µV at the codes that the 90 samples need and by less
 than 11 µV at codes 0 and 63.
@@ -167,7 +169,7 @@ vcm 0.4 V (low and high resistors and capacitors go with ff and ss).
      - ≥ 55°
      - extracted layout
    * - Bias settling after a 10 µs ramp
-     - within 1 % of the running level
+     - core node VR, within 1 % of its running level
      - 0
      - 0.014
      - 0

@@ -684,6 +684,12 @@ model's tests and rows. Each finding is kept below with its fix and the run that
        to build/flicker/coefficients.csv, and the run fails without rewriting
        doc/flicker_table.rst. The triode points stay gate voltages.
      - Unit test test_one_refused_row_keeps_the_others.
+   * - M7
+     - Read after the macro was drawn: the datasheet said bias currents settle by the ramp's
+       end, six steps find the nearest code, and the held code bounds every part.
+     - low
+     - It now says what each figure is.
+     - Documents only.
 
 Whole macro
 -----------

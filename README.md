@@ -85,7 +85,7 @@ goal, which is pending (see Area below).
 | Supply current (supply_current) | ≤ 300 µA at tt | 271.5 | | | met |
 | Phase margin A1, A2 (lower of single and common-mode break) | ≥ 55° | 73.6 | 75.0 | 71.8 | met |
 | Phase margin A3 | ≥ 55° | 65.0 | 67.9 | 60.3 | met |
-| Bias settling after a 10 µs ramp, against the running level (startup) | ≤ 20 µs | 0 | 0.014 | 0 | met |
+| Bias settling after a 10 µs ramp, core node VR, within 1 % of its running level (startup) | ≤ 20 µs | 0 | 0.014 | 0 | met |
 | Model gain against transistors, same corner (model_gain) | ±0.2 % | 0.005 | 0.006 | −0.004 | met |
 | Model's own gain error (own row model_gain_error) | ±1 % | −0.38 | −0.42 | −0.30 | met |
 | Model noise, 0.1 Hz to 1 kHz, against transistors (own row model_noise) | ±5 % | −0.56 | −0.54 | −0.64 | met |
